@@ -122,6 +122,27 @@ while $seg < $segments
     set seg = $&ns
     continue
   end
+  * duty from the clock's crossings of vdd/2, interpolated between the simulator's own
+  * time points over the same 32 cycles: counting samples of a 1 ns grid resolved 0.8%
+  let t_from = t_stop - 2u
+  let npts = length(time)
+  let ta = time[0, npts - 2]
+  let tb = time[1, npts - 1]
+  let ca = v(clk)[0, npts - 2]
+  let cb = v(clk)[1, npts - 1]
+  let lower = (ta + t_from + abs(ta - t_from))/2
+  let upper_t = (tb + t_stop - abs(tb - t_stop))/2
+  let inside = (upper_t - lower + abs(upper_t - lower))/2
+  let above_a = ca gt $half
+  let above_b = cb gt $half
+  let crossing = abs(above_a - above_b)
+  let upper = (ca + cb + abs(ca - cb))/2
+  let share = above_a*above_b + crossing*(upper - $half)/(abs(cb - ca) + 1e-12)
+  let duty = 100*mean(inside*share)/mean(inside)
+  set duty = $&duty
+  let window_ns = 1e9*mean(inside)*(npts - 1)
+  set window_ns = $&window_ns
+
   linearize v(xi) v(xo) v(b1) v(clk) i(bdrive)
   let i1 = floor(t_stop/1n + 0.5) - 1
   let i0 = i1 - 1999
@@ -151,8 +172,6 @@ while $seg < $segments
   let qrel = q/(30*ib2)
   let xi_dc = mean(vx)
   let diff = 1000*(xi_dc - mean(vo))
-  let clkv = v(clk)[i0,i1]
-  let duty = 100*mean(clkv gt $half)
   let branch_mean = mean(ibr)*1e6
   let drift = 1000*(xi_dc - $xi_last)
   set xi_last = $&xi_dc
@@ -161,7 +180,6 @@ while $seg < $segments
   set qrel = $&qrel
   set diff = $&diff
   set drive = $&drive
-  set duty = $&duty
   set drift = $&drift
   set branch_mean = $&branch_mean
   destroy $curplot
@@ -254,6 +272,7 @@ echo "segments_run = $seg"
 echo "amplitude_points = $points"
 echo "xi_xo_dc_mv = $diff"
 echo "xi_dc_drift_mv = $drift"
+echo "duty_window_ns = $window_ns"
 echo "r_at_amplitude_ohm = $r"
 echo "quadrature_final = $qrel"
 echo "branch_mean_ua = $branch_mean"
@@ -267,7 +286,10 @@ if $done*settled > 0.5
   let dstar = $drive*(astar/$a)^2
   echo "amplitude_v = $&astar"
   echo "drive_uw = $&dstar"
-  echo "duty_pct = $duty"
+  let whole = abs($window_ns - 2000) lt 1
+  if whole > 0.5
+    echo "duty_pct = $duty"
+  end
 end
 echo "amplitude_found = $done"
 set k = 0

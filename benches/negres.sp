@@ -64,6 +64,17 @@ let c2 = 12e-12
 let c0 = 3e-12
 let rf = gm*c1*c2/((gm*c0)^2 + w^2*(c0*c1 + c0*c2 + c1*c2)^2)
 let gm_ms = gm*1e3
+
+* load capacitance that the crystal's motional arm sees, from the reactance at 16 mhz, and
+* the frequency that the bench crystal (16.5 mh, 6 ff) is pulled to by it
+let lm = 16.5e-3
+let cm = 6e-15
+let cload = -1/(w*$x_16)
+let fs = 1/(2*pi*sqrt(lm*cm))
+let fpull = fs*sqrt(1 + cm/cload)
+let cload_pf = cload*1e12
+let clock_mhz = fpull/1e6
+let pull_ppm = 1e6*(fpull/16e6 - 1)
 let id_ua = $id16*1e6
 echo "ohm = $r_16"
 echo "ohm_code0 = $r_0"
@@ -72,5 +83,8 @@ echo "reactance_ohm = $x_16"
 echo "ohm_formula = $&rf"
 echo "amp_gm_ms = $&gm_ms"
 echo "amp_id_ua = $&id_ua"
+echo "load_cap_pf = $&cload_pf"
+echo "clock_mhz = $&clock_mhz"
+echo "clock_error_ppm = $&pull_ppm"
 .endc
 .end

@@ -75,7 +75,9 @@ let clk_mhz = 32/clk_span/1e6
 meas tran idd avg i(vdd) from=22u to=24u
 let idd_ua = -idd*1e6
 
-* a dead clock or flag voids the growth figure
+* a dead clock or flag voids the growth figure. the clock's rate is a running check only,
+* because 1 ns trapezoidal steps pull it by about -840 ppm; the negres bench gives the
+* frequency from the network's reactance
 let running = 0
 if clk_mhz > 15.9
   if clk_mhz < 16.1
@@ -90,7 +92,6 @@ end
 echo "running = $&running"
 echo "amplitude_start_v = $amp_start"
 echo "amplitude_end_v = $amp_end"
-echo "clk_mhz = $&clk_mhz"
 echo "osc_ok_end_v = $&ok_end"
 echo "idd_ua = $&idd_ua"
 .endc

@@ -267,6 +267,32 @@ ss, -40 C, 1.98 V and tt, 85 C, 1.6 V.
        every corner. They read 6.435 to 6.438 uA and 219.49 to 219.60 uA, with code 0 at
        20.02 to 20.03 uA, at the corners and crossings. DNL at the mirror's output is
        0.038 LSB at worst over 30 mismatch samples at tt (row dac_dnl).
+   * - F7
+     - The df bench's duty counted samples of a 1 ns grid at exactly 16 MHz, which resolves
+       about 0.8% (50.9% where a 1600-cycle oscillator run read 50.2%), and its amplitude was
+       interpolated linearly between steps on a convex R(A), about 0.5% high.
+     - low
+     - The duty is the share of the last 32 cycles that CLK spends above VDD/2, with each
+       crossing interpolated between the simulator's own time points, which crowd at the
+       edges. The amplitude comes from Newton steps on R(A) that stop within 0.2 ohm of the
+       60 ohm ESR, so the last correction is about 1 mV along a slope taken from the last two
+       steps near the crossing.
+     - Covered: df_tanh expects 44.60% within 0.15% (a clock threshold 0.1 V above XI's DC at
+       0.592 V), where the sampled duty was allowed 0.8%, and the duty is void unless its
+       window is 2000 ns. At tt the df bench now reads 50.37% and 0.6339 V (``signoff sim``
+       of the df bench, extracted mirror and DAC). The comparison with a long oscillator run
+       is a make target outside CI that is not built yet, and stands in the open list.
+   * - F8
+     - The osc bench printed a clock of 15.990 MHz from 1 ns trapezoidal steps, which pull the
+       frequency by about -(w h)^2/12 (-840 ppm).
+     - low
+     - The osc bench keeps its clock rate only as a check that CLK runs (within 0.6% of
+       16 MHz) and prints no frequency. The negres bench gives the load capacitance that the
+       motional arm sees, -1/(w X) from the reactance X at 16 MHz with the core at code 16,
+       and the frequency that it pulls the bench crystal (16.5 mH, 6 fF) to.
+     - Covered: negres_linear expects -1262.2 ohm, 7.881 pF and +110.1 ppm for an ideal 2 mS
+       transconductance (the two-node network solved). At tt the core reads -1235.5 ohm,
+       8.05 pF and 16.0016 MHz (+102 ppm), where a 0.25 ns transient ran at 16.000 MHz.
 
 Review of the rebuilt mirror
 ----------------------------

@@ -1,10 +1,11 @@
 * bench: df
 * expect: amplitude_v 0.5995 0.018
 * expect: drive_uw 35.3 1.8
-* expect: duty_pct 44.67 0.8
+* expect: duty_pct 44.60 0.15
 * isat tanh(gm v/isat) with gm 2 ms and isat 92.8 ua has a describing function of 0.197 ms at
 * 0.5995 v, where the two-node network gives 60 ohm; the motional current there is 1.085 ma
-* (35.3 uw in 60 ohm), and a clock threshold 0.1 v above the dc gives 50 - asin(0.1/a)/pi = 44.67%.
+* (35.3 uw in 60 ohm), and a clock threshold 0.1 v above the dc gives 50 - asin(0.1/a)/pi, 44.60%
+* at the 0.592 v of the last segment, which the duty is taken at.
 * the 2 mohm feedback resistor, which must bring xi up within the run once the supply ramps,
 * loads the network and reads the amplitude about 1.3% low, inside the tolerance
 .param isat=92.8u gm=2m clk_offset=0.1 flag_level=1.8 rfeed=2meg

@@ -29,8 +29,8 @@ print every figure.
 | dac_end_point | a step one LSB too large moves the full scale by one LSB and the step by 1/31 |
 | dac_dead_code | a code with no current voids the step and the full scale |
 | dnl_dac_output | the dac's own LSB, code 0 and code 31 currents are read ahead of a mirror with 5% gain error |
-| negres_linear | -Re(Z) at 16 MHz against the two-node formula for an ideal 2 mS transconductance |
-| df_tanh | amplitude, drive level and duty against the describing function of a tanh transconductance |
+| negres_linear | -Re(Z) at 16 MHz against the two-node formula for an ideal 2 mS transconductance, and the reactance, the load capacitance that the crystal sees and its pulled frequency against the network solved |
+| df_tanh | amplitude, drive level and duty against the describing function of a tanh transconductance, the duty within 0.15% from interpolated clock edges |
 | df_open_rf | an open feedback resistor leaves XI's DC away from XO's and voids every figure |
 | osc_linear | envelope growth and supply current against the envelope equation for a linear transconductance |
 | osc_dead_clock, osc_flag_low | a clock that never toggles or a flag that stays low voids the growth figure |
