@@ -5,12 +5,12 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := negres mirror dnl df osc loop startup flag
+BENCHES := negres mirror dnl df osc loop startup flag jitter
 DRAWN := lvmirror dac
 CROSSINGS := ff_hot_1v6 ff_hot_1v98 ss_cold_1v98 tt_hot_1v6 ss_passives_low ff_passives_high
 CROSSING_BENCHES := mirror dnl negres loop startup df flag
 
-.PHONY: all results test cases layout png signoff crossings clean
+.PHONY: all results test cases layout png signoff crossings long clean
 
 all: results
 
@@ -58,6 +58,14 @@ crossings: layout
 			> build/crossings/$$bench.$$corner.txt 2>&1; \
 		grep '^row' build/crossings/$$bench.$$corner.txt; \
 	done; done
+
+# the df amplitude against the amplitude that a 1600-cycle oscillator run settles to, at tt,
+# outside CI
+long: layout
+	@mkdir -p build/long
+	$(SIGNOFF) sim signoff/luano.toml df --corner tt > build/long/df.tt.txt 2>&1
+	$(SIGNOFF) sim long/long.toml osc_long --corner tt > build/long/osc_long.tt.txt 2>&1
+	$(PYTHON) long/compare.py build/long/df.tt.txt build/long/osc_long.tt.txt
 
 clean:
 	rm -rf build

@@ -32,6 +32,7 @@ print every figure.
 | negres_linear | -Re(Z) at 16 MHz against the two-node formula for an ideal 2 mS transconductance, and the reactance, the load capacitance that the crystal sees and its pulled frequency against the network solved |
 | df_tanh | amplitude, drive level and duty against the describing function of a tanh transconductance, the duty within 0.15% from interpolated clock edges |
 | df_open_rf | an open feedback resistor leaves XI's DC away from XO's and voids every figure |
+| jitter_known | the jitter estimate's first-stage gain, integrated noise, noise referred to XI and jitter against a resistor's thermal noise behind an ideal gain of 10 |
 | osc_linear | envelope growth and supply current against the envelope equation for a linear transconductance |
 | osc_dead_clock, osc_flag_low | a clock that never toggles or a flag that stays low voids the growth figure |
 | loop_known | phase margin, unity-gain frequency and peak gains of two two-pole loops (gate and reference) and two flat ones |
