@@ -61,6 +61,12 @@ cok osc_ok 0 10f
 vedges edges 0 pulse(0 1 1n 0.5n 0.5n 0.5n 1)
 redges edges 0 1k
 
+* rsweep=1 (make curves) goes on from the steady amplitude to r(a) at five amplitudes from
+* 1.0 down to 0.15 v, for the datasheet's curve
+.param rsweep=0
+vsweep sweep 0 {rsweep}
+rsweep sweep 0 1k
+
 
 .control
 set num_threads=1
@@ -80,6 +86,16 @@ end
 * plus the amplifier's dc gain of about 0.8 at this swing, and against c0 and the branch's
 * 4.7 pf, which move with both pins), so 36 to 45 us pass before xi - xo is under 2 mv
 set segments = 54
+set tran_stop = 160u
+let sweep_on = @vsweep[dc] gt 0.5
+set sweep_on = $&sweep_on
+if $sweep_on = 1
+  set segments = 114
+  set tran_stop = 350u
+end
+set phase = 0
+set sweep_k = 0
+set sweep_steps = 0
 set segment = 3e-6
 set done = 0
 set seg = 0
@@ -107,7 +123,7 @@ while $seg < $segments
   let t_stop = ($seg + 1)*$segment
   if $seg = 0
     stop when time > $&t_stop
-    tran 1n 160u 0 1n
+    tran 1n $tran_stop 0 1n
     set run = $curplot
   else
     delete all
@@ -218,7 +234,8 @@ while $seg < $segments
   * amplitude: once the reactance is closed and the dc is near, a newton step on r(a)
   let closed = abs($qrel) lt 0.02
   let near = abs($diff) lt 20
-  if quiet*closed*near > 0.5
+  let searching = $phase eq 0
+  if searching*quiet*closed*near > 0.5
     if $points > 0
       let da = $a - $a_prev
       if abs(da) > 0.005
@@ -250,11 +267,68 @@ while $seg < $segments
       set points = $&np
     end
     if $done = 1
-      break
+      set fig_a = $a
+      set fig_r = $r
+      set fig_diff = $diff
+      set fig_drift = $drift
+      set fig_window = $window_ns
+      set fig_q = $qrel
+      set fig_branch = $branch_mean
+      set fig_drive = $drive
+      set fig_duty = $duty
+      set fig_l = $l_last
+      set fig_seg = $seg
+      if $sweep_on = 0
+        break
+      end
+      set phase = 1
+      let anew = $aset*1.0/$a
+      set aset = $&anew
+      set a_changed = 1
+      set disturbed = 1
     end
     if converged = 0
       let target = $a + (60 - $r)/$r_slope
       let target = max(min(target, $a + 0.1), $a - 0.1)
+      let anew = $aset*target/$a
+      set aset = $&anew
+      set a_changed = 1
+      set disturbed = 1
+    end
+  end
+
+  * sweep: each amplitude is taken once it is within 1% of its target, the reactance is
+  * closed and xi's dc is within 5 mv, or after twelve segments. until then the drive is
+  * scaled by the ratio of the target to the amplitude at each segment
+  set entering = $a_changed
+  if $phase = 1
+    let sweep_steps = $sweep_steps + 1
+    set sweep_steps = $&sweep_steps
+    let target = 1.0 - 0.2125*$sweep_k
+    let on_target = abs($a/target - 1) lt 0.01
+    let ready = quiet*on_target*(abs($qrel) lt 0.01)*(abs($diff) lt 5)*(1 - $entering)
+    let ready = ready + ($sweep_steps ge 12)
+    if ready < 0.5
+      if on_target < 0.5
+        let anew = $aset*target/$a
+        set aset = $&anew
+        set a_changed = 1
+        set disturbed = 1
+      end
+    end
+    if ready > 0.5
+      echo "sweep_amplitude_v$sweep_k = $a"
+      echo "sweep_r_ohm$sweep_k = $r"
+      echo "sweep_quadrature$sweep_k = $qrel"
+      echo "sweep_xi_xo_dc_mv$sweep_k = $diff"
+      echo "sweep_segments$sweep_k = $sweep_steps"
+      let nk = $sweep_k + 1
+      set sweep_k = $&nk
+      set sweep_steps = 0
+      if $sweep_k = 5
+        break
+      end
+      let target = 1.0 - 0.2125*$sweep_k
       let anew = $aset*target/$a
       set aset = $&anew
       set a_changed = 1
@@ -267,7 +341,20 @@ while $seg < $segments
   set seg = $&ns
 end
 
-* figures at the last segment, the amplitude moved along r(a) to exactly 60 ohm
+* figures at the segment where the amplitude was found, moved along r(a) to exactly 60 ohm
+if $done = 1
+  set a = $fig_a
+  set r = $fig_r
+  set diff = $fig_diff
+  set drift = $fig_drift
+  set window_ns = $fig_window
+  set qrel = $fig_q
+  set branch_mean = $fig_branch
+  set drive = $fig_drive
+  set duty = $fig_duty
+  set l_last = $fig_l
+  set seg = $fig_seg
+end
 echo "segments_run = $seg"
 echo "amplitude_points = $points"
 echo "xi_xo_dc_mv = $diff"

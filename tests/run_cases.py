@@ -63,6 +63,18 @@ def assemble(bench, stand_in):
                 body.append((ROOT / match.group(1)).read_text())
             continue
         body.append(line)
+    # the case's own parameters are stated again after the deck, so that they override the
+    # deck's defaults as signoff's --at does
+    params, depth = [], 0
+    for line in stand_in.splitlines():
+        if re.match(r"^\.subckt\s", line, re.I):
+            depth += 1
+        elif re.match(r"^\.ends\b", line, re.I):
+            depth -= 1
+        elif depth == 0 and re.match(r"^\.param\s", line, re.I):
+            params.append(line)
+    end = max(i for i, line in enumerate(body) if re.match(r"^\.end\s*$", line, re.I))
+    body = body[:end] + params + body[end:]
     return f"{deck[0]}\n{kit_header()}{stand_in}\n" + "\n".join(body) + "\n"
 
 

@@ -13,7 +13,8 @@ bench and the expected figures:
 ```
 
 `python3 tests/run_cases.py [CASE ...]` assembles each case with the tt models of the PDK
-under `$PDK_ROOT`, runs ngspice and compares. A case that fails makes the run fail, unless
+under `$PDK_ROOT`, states the case's own parameters again after the deck (so that they
+override its defaults), runs ngspice and compares. A case that fails makes the run fail, unless
 it is listed in cases/misses.txt, where it is reported as a miss. Set CASES_VERBOSE=1 to
 print every figure.
 
@@ -31,6 +32,7 @@ print every figure.
 | dnl_dac_output | the dac's own LSB, code 0 and code 31 currents are read ahead of a mirror with 5% gain error |
 | negres_linear | -Re(Z) at 16 MHz against the two-node formula for an ideal 2 mS transconductance, and the reactance, the load capacitance that the crystal sees and its pulled frequency against the network solved |
 | df_tanh | amplitude, drive level and duty against the describing function of a tanh transconductance, the duty within 0.15% from interpolated clock edges |
+| df_sweep_tanh | the R(A) sweep that `make curves` runs: amplitude on target and R against the describing function near the crossing (R reads low away from it, because the drive at XI carries part of the power) |
 | df_open_rf | an open feedback resistor leaves XI's DC away from XO's and voids every figure |
 | jitter_known | the jitter estimate's first-stage gain, integrated noise, noise referred to XI and jitter against a resistor's thermal noise behind an ideal gain of 10 |
 | osc_linear | envelope growth and supply current against the envelope equation for a linear transconductance |
