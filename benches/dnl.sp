@@ -46,6 +46,22 @@ if points eq 32
   if good eq 32
     echo "dnl_lsb = $&dnl"
     echo "inl_lsb = $&inl"
+
+    * each code's step and distance from the line, for the datasheet's curve
+    let dnl_each = step/lsb - 1
+    let inl_each = (iout - line)/lsb
+    set k = 0
+    repeat 32
+      let at = $k
+      let inl_k = inl_each[at]
+      echo "inl_lsb_code$k = $&inl_k"
+      if $k > 0
+        let dnl_k = dnl_each[at - 1]
+        echo "dnl_lsb_code$k = $&dnl_k"
+      end
+      let next = $k + 1
+      set k = $&next
+    end
   end
   let lsb_ua = lsb*1e6
   let zero_ua = iout[0]*1e6

@@ -66,10 +66,10 @@ bench and corner that made them; a finding marked open has no test yet.
      - The df bench closes the reactance with Newton steps on the branch inductance between the
        3 us segments of one transient, until the XI drive current's fundamental has no
        quadrature part.
-     - Partly covered: df prints the quadrature power left at each amplitude point against the
+     - Covered: df prints the quadrature power left at each amplitude point against the
        power in the 60 ohm ESR (at most 0.8% at the final point and 1.8% at the first, over
-       the corners, df bench after the F4 change). The comparison with a long osc run is open
-       (listed as amplitude_long_osc).
+       the corners, df bench after the F4 change). ``make long`` compares the tt amplitude
+       with the whole oscillator's: 0.6340 against 0.6378 V (-0.61%, see F7).
    * - R7
      - With W5 = W/4 the rule sets VDS1 to UT ln 4 in weak inversion, where DIBL alone uses
        the 1% gain budget.
@@ -280,8 +280,11 @@ ss, -40 C, 1.98 V and tt, 85 C, 1.6 V.
      - Covered: df_tanh expects 44.60% within 0.15% (a clock threshold 0.1 V above XI's DC at
        0.592 V), where the sampled duty was allowed 0.8%, and the duty is void unless its
        window is 2000 ns. At tt the df bench now reads 50.37% and 0.6339 V (``signoff sim``
-       of the df bench, extracted mirror and DAC). The comparison with a long oscillator run
-       is a make target outside CI that is not built yet, and stands in the open list.
+       of the df bench, extracted mirror and DAC). ``make long`` (outside CI) compares the df
+       amplitude at tt with the amplitude where the whole oscillator's envelope neither grows
+       nor decays: two 60 us runs with the bench crystal, started at 0.576 and 0.677 V, give
+       R(A) of 71.9 and 52.5 ohm from their growth rates, which cross 60 ohm at 0.6378 V,
+       against 0.6340 V from df (-0.61%, inside the 5% that review finding R6 asks for).
    * - F8
      - The osc bench printed a clock of 15.990 MHz from 1 ns trapezoidal steps, which pull the
        frequency by about -(w h)^2/12 (-840 ppm).
@@ -292,7 +295,7 @@ ss, -40 C, 1.98 V and tt, 85 C, 1.6 V.
        and the frequency that it pulls the bench crystal (16.5 mH, 6 fF) to.
      - Covered: negres_linear expects -1262.2 ohm, 7.881 pF and +110.1 ppm for an ideal 2 mS
        transconductance (the two-node network solved). At tt the core reads -1235.5 ohm,
-       8.05 pF and 16.0016 MHz (+102 ppm), where a 0.25 ns transient ran at 16.000 MHz.
+       8.05 pF and 16.0016 MHz (+102 ppm), against 16.000 MHz from a 0.25 ns transient in the review of the first cut.
 
 Review of the rebuilt mirror
 ----------------------------

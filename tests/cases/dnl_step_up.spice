@@ -1,6 +1,11 @@
 * bench: dnl
 * expect: dnl_lsb 0.2875 0.002
 * expect: inl_lsb 0.1438 0.002
+* expect: dnl_lsb_code16 0.2875 0.002
+* expect: dnl_lsb_code1 -0.00958 0.0005
+* expect: inl_lsb_code15 -0.1438 0.002
+* expect: inl_lsb_code16 0.1438 0.002
+* expect: inl_lsb_code0 0.0 0.0001
 * expect: dac_lsb_ua 6.5140 0.002
 * expect: dac_full_ua 221.94 0.05
 * expect: dac_zero_ua 20.0 0.01

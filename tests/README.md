@@ -24,7 +24,7 @@ print every figure.
 | mirror_dead_input | a point with no input current voids the figure |
 | mirror_drop_late, mirror_drop_early | the output current's change from 0.5 V to VDD - 0.35 V, worst of a fall and a rise in both orders, with an error common to both voltages cancelling |
 | mirror_drains | the drain voltages printed at codes 0, 16 and 31 and the rule's weak-inversion value, against levels held by sources |
-| dnl_step_up, dnl_step_down | DNL and INL against the end-point line, for a step too large and one too small |
+| dnl_step_up, dnl_step_down | DNL and INL against the end-point line, for a step too large and one too small, and each code's DNL and INL with their signs |
 | dnl_dead_code | a code with no current voids the figure |
 | dac_known | the DAC bench's step, code 0 and full scale against a stand-in whose current scales with the IIN level |
 | dac_end_point | a step one LSB too large moves the full scale by one LSB and the step by 1/31 |
