@@ -10,7 +10,7 @@ DRAWN := lvmirror dac
 CROSSINGS := ff_hot_1v6 ff_hot_1v98 ss_cold_1v98 tt_hot_1v6 ss_passives_low ff_passives_high
 CROSSING_BENCHES := mirror dnl negres loop startup df flag
 
-.PHONY: all results test cases layout png signoff crossings long clean
+.PHONY: all results test cases layout png signoff crossings long curves clean
 
 all: results
 
@@ -67,6 +67,17 @@ long: layout
 	$(SIGNOFF) sim signoff/luano.toml df --corner tt > build/long/df.tt.txt 2>&1
 	$(SIGNOFF) sim long/long.toml osc_long --corner tt > build/long/osc_long.tt.txt 2>&1
 	$(PYTHON) long/compare.py build/long/df.tt.txt build/long/osc_long.tt.txt
+
+# the datasheet's curves from a whole run (RUN, by default the last make test here) and from
+# the r(a) sweep and mirror output runs at tt; needs matplotlib
+RUN ?= build/signoff/luano
+curves: layout
+	@mkdir -p build/curves
+	$(SIGNOFF) sim signoff/luano.toml df --corner tt --at rsweep=1 > build/curves/df_sweep.tt.txt 2>&1
+	cp build/signoff/luano.sim.df/spec/df/tt_rsweep_1.0/run.log build/curves/df_sweep.log
+	$(SIGNOFF) sim long/long.toml mirror_iv --corner tt > build/curves/mirror_iv.tt.txt 2>&1
+	cp build/signoff/long.sim.mirror_iv/spec/mirror_iv/tt/run.log build/curves/mirror_iv.log
+	$(PYTHON) doc/curves.py $(RUN) build/curves doc
 
 clean:
 	rm -rf build

@@ -35,17 +35,15 @@ foreach code 0 16 31
   let vo = v(out)
   * point names carry 100 times the code plus the step, since names can't join two variables
   let n = length(vo)
-  set k = 0
-  repeat $&n
-    let at = $k
-    let point = 100*$code + $k
-    let v_k = vo[at]
-    let i_k = iout[at]
+  let k = 0
+  while k < n
+    let point = 100*$code + k
+    let v_k = vo[k]
+    let i_k = iout[k]
     set point = $&point
     echo "vout_v_point$point = $&v_k"
     echo "iout_ua_point$point = $&i_k"
-    let next = $k + 1
-    set k = $&next
+    let k = k + 1
   end
   let iin_mid = iin[10]
   echo "iin_ua_code$code = $&iin_mid"
