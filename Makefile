@@ -10,7 +10,7 @@ DRAWN := lvmirror dac
 CROSSINGS := ff_hot_1v6 ff_hot_1v98 ss_cold_1v98 tt_hot_1v6 ss_passives_low ff_passives_high
 CROSSING_BENCHES := mirror dnl negres loop startup df flag
 
-.PHONY: all results test cases layout png signoff crossings clean
+.PHONY: all results test cases layout png flow_png signoff crossings clean
 
 all: results
 
@@ -25,6 +25,7 @@ test: cases signoff
 cases:
 	$(PYTHON) tests/run_cases.py
 	$(PYTHON) tests/merge_fingers_test.py
+	$(PYTHON) tests/flow_figures_test.py
 
 # drawn cells from their magic scripts, and their extracted netlists with the fingers merged
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/extracted/%_merged.spice)
@@ -43,6 +44,11 @@ build/extracted/%_merged.spice: build/layout/%.gds layout/merge_fingers.py signo
 # pictures of the drawn cells in doc/
 png: layout
 	$(KLAYOUT_PYTHON) layout/png.py $(DRAWN)
+
+# picture of the routed trim block, from the flow bench's last build
+flow_png:
+	test -f build/flow/results/sky130hd/trim/base/6_final.gds || $(PYTHON) flow/run_flow.py
+	$(KLAYOUT_PYTHON) flow/png.py
 
 signoff: layout
 	@status=0; \

@@ -51,3 +51,17 @@ fingers of an extracted netlist, on the netlists in cases/netlists/: three finge
 device, one of them drawn source first, merge into one instance with their widths and
 junction areas summed on the right sides, a finger of another width and a wire capacitor are
 kept, a dummy is left out, and a transistor without its width is refused.
+
+`python3 tests/flow_figures_test.py` checks flow/run_flow.py and flow/timing.tcl on the files
+in cases/flow/. A case named in cases/misses.txt (as flow_NAME) is reported as a miss.
+
+| Case | What it checks |
+|---|---|
+| known_path | timing.tcl on a two-buffer path with SDF delays of 1.0 and 0.5 ns, 10 ns period, 3 ns input and 2 ns output delay: setup slack 3.425 ns and hold slack 2.925 ns, so the 5% derate is applied late and early and the two are not swapped |
+| known_path_no_output_delay | an output without an output delay is refused through check_setup |
+| worst_setup_slow_hold_fast, worst_setup_fast_hold_slow | the worst setup and hold over the two corners, each corner read first in turn, with a negative slack kept negative |
+| timing_refused | constraint warnings, no endpoints, a missing hold line, an infinite or garbled slack are refused |
+| violations_counted, violations_clean | router DRC (3), antenna nets and pins (1 + 4) and the final slew, capacitance and fanout counts (2 + 0 + 1) add to 11, and a clean run to 0 |
+| violations_refused | a router report that lists fewer violations than the router counted, a missing or non-numeric metric, a cut JSON file or a missing report is refused |
+| libraries | each corner's Liberty file is taken from the final report's log by name, whatever the order, and a missing corner is refused |
+| flow_missing, flow_fails, flow_writes_nothing | without FLOW_HOME, with a flow that stops, or with one that writes no database, the script exits non-zero and prints no figure |
