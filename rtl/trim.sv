@@ -19,14 +19,14 @@ module trim (
   localparam logic [4:0] FULL_SCALE = 5'd31;
 
   state_t      state;
-  logic [15:0] count;
+  logic [16:0] count;
   logic [4:0]  lowest;
   logic        start_seen;
   logic        flag_meta, flag_sync;
 
-  logic [5:0] sum;
-  logic [4:0] result;
-  logic       start_pulse;
+  logic [5:0]  sum;
+  logic [4:0]  result;
+  logic        start_pulse;
 
   // osc_ok comes from the analog comparator, asynchronous to tclk
   always_ff @(posedge TCLK or negedge RST_N) begin
@@ -45,6 +45,8 @@ module trim (
 
   assign start_pulse = START && !start_seen;
 
+  // the count covers the settle time and the synchroniser's two stages, so the flag that
+  // is read was sampled SETTLE cycles after the code changed
   always_ff @(posedge TCLK or negedge RST_N) begin
     if (!RST_N) begin
       state      <= IDLE;
@@ -63,7 +65,7 @@ module trim (
             state  <= SETTLING;
             CODE   <= FULL_SCALE;
             lowest <= FULL_SCALE;
-            count  <= SETTLE;
+            count  <= {1'b0, SETTLE} + 17'd1;
             DONE   <= 1'b0;
             FAIL   <= 1'b0;
           end else if (!TEST && LOAD) begin
@@ -76,7 +78,7 @@ module trim (
           if (!TEST) begin
             state <= IDLE;
           end else if (count != 0) begin
-            count <= count - 1'b1;
+            count <= count - 17'd1;
           end else if (flag_sync) begin
             lowest <= CODE;
             if (CODE == 0) begin
@@ -84,8 +86,8 @@ module trim (
               CODE  <= MARGIN;
               DONE  <= 1'b1;
             end else begin
-              CODE  <= CODE - 1'b1;
-              count <= SETTLE;
+              CODE  <= CODE - 5'd1;
+              count <= {1'b0, SETTLE} + 17'd1;
             end
           end else if (CODE == FULL_SCALE) begin
             state <= IDLE;
