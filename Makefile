@@ -25,6 +25,7 @@ test: cases signoff
 cases:
 	$(PYTHON) tests/run_cases.py
 	$(PYTHON) tests/merge_fingers_test.py
+	$(PYTHON) tests/logic_test.py
 
 # drawn cells from their magic scripts, and their extracted netlists with the fingers merged
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/extracted/%_merged.spice)

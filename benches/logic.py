@@ -56,8 +56,11 @@ def main():
             print(f"logic: no file {path}")
             return 1
 
-    work = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else Path(tempfile.mkdtemp(prefix="logic_"))
-    work.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_DIR"):
+        work = Path(os.environ["SIGNOFF_DIR"])
+        work.mkdir(parents=True, exist_ok=True)
+    else:
+        work = Path(tempfile.mkdtemp(prefix="logic_"))
     check = ROOT / "benches" / "logic_check.sv"
     try:
         bench = simulate("logic_tb", [args.rtl, args.model, check, args.bench],

@@ -21,9 +21,10 @@ package logic_check;
   endfunction
 
   function automatic int search_code(input logic [31:0] high, input int margin);
-    int lowest;
+    int reads, lowest;
     if (!high[31]) return 31;
-    lowest = high[0] ? 0 : 33 - reads_made(high);
+    reads = reads_made(high);
+    lowest = (reads == 32 && high[0]) ? 0 : 33 - reads;
     return (lowest + margin > 31) ? 31 : lowest + margin;
   endfunction
 

@@ -5,7 +5,7 @@ module logic_tb;
 
   // tester clock of 1 MHz, so a 16-bit settle count reaches 65 ms; its edges sit 250 ns
   // away from the model's 1 us steps to avoid races between the two
-  localparam int SETTLE_LONG = 20000;
+  localparam int SETTLE_LONG = 5000;
   localparam real DEAD_OHM = 1e4;
 
   logic        tclk = 0;
@@ -172,6 +172,9 @@ module logic_tb;
       wait_done(search_limit(SETTLE_LONG));
     join
     note = $sformatf("esr %0.0f ohm, lowest sustaining code %0d", esr, model.lowest_sustaining_code());
+    if (search_fails(high))
+      note = {note, $sformatf(", steady amplitude %0.3f V at code 31 against a rise threshold of %0.3f V",
+                              model.steady_amplitude(31), model.flag_rise_v)};
     if (read_flags !== high)
       note = {note, $sformatf(", the flag at the read times gives code %0d", search_code(read_flags, margin_code))};
     unposed = "";
@@ -186,12 +189,30 @@ module logic_tb;
              cycles_to_done(reads, SETTLE_LONG), seen_cycles(), note);
   endtask
 
+  task automatic held_search(input string name, input real esr);
+    logic [31:0] high;
+    int reads;
+    logic [4:0] held;
+    real envelope_v;
+    pulse_load(5'd0);
+    model.esr_ohm = 600.0;
+    idle(50000);
+    held = code;
+    envelope_v = model.amplitude_v;
+    launch(esr, 0, SETTLE_LONG);
+    high = steady_flags(1'b0);
+    reads = reads_made(high);
+    wait_done(search_limit(SETTLE_LONG));
+    report(name, search_code(high, 0), 1'b1, search_fails(high),
+           cycles_to_done(reads, SETTLE_LONG), seen_cycles(),
+           $sformatf("code %0d held 50 ms at 600 ohm, envelope %0.3g V before the search at %0.0f ohm",
+                     held, envelope_v, esr));
+  endtask
+
   // cases
 
   logic [31:0] high;
   int          reads, rise_cycles, stop_cycle, deadline;
-  logic [4:0]  held;
-  real         floor_v;
 
   initial begin
     rst_n = 0;
@@ -214,7 +235,7 @@ module logic_tb;
     pulse_load(5'd31);
     deadline = cycle + 200000;
     while (!osc_ok && cycle < deadline) @(posedge tclk);
-    idle(20000);
+    idle(SETTLE_LONG);
     launch(300.0, 2, 0);
     fork
       watch_reads(0);
@@ -317,22 +338,14 @@ module logic_tb;
     idle(2);
     report("load_functional", 5'd13, 1'b1, search_fails(high), -1, -1, "trim 13");
 
-    // code 0 held for 50 ms with the 600 ohm crystal, then a search from the envelope's floor
-    pulse_load(5'd0);
-    model.esr_ohm = 600.0;
-    idle(50000);
-    held = code;
-    floor_v = model.amplitude_v;
-    launch(600.0, 0, SETTLE_LONG);
-    high = steady_flags(1'b0);
-    reads = reads_made(high);
-    fork
-      watch_reads(SETTLE_LONG);
-      wait_done(search_limit(SETTLE_LONG));
-    join
-    report("esr600_after_code0_hold", search_code(high, 0), 1'b1, search_fails(high),
-           cycles_to_done(reads, SETTLE_LONG), seen_cycles(),
-           $sformatf("code %0d held 50 ms, envelope %0.3g V before the search", held, floor_v));
+    // code 0 held for 50 ms with the 600 ohm crystal, then searches from the envelope's floor;
+    // the second swaps in a crystal that the search can find in case 600 ohm never raises the flag
+    @(negedge tclk);
+    test = 0;
+    held_search("esr600_after_code0_hold", 600.0);
+    @(negedge tclk);
+    test = 0;
+    held_search("esr300_after_code0_hold", 300.0);
 
     $display("failures = %0d", failures);
     $display("logic bench finished, %0d cases", cases);

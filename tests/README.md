@@ -51,3 +51,14 @@ fingers of an extracted netlist, on the netlists in cases/netlists/: three finge
 device, one of them drawn source first, merge into one instance with their widths and
 junction areas summed on the right sides, a finger of another width and a wire capacitor are
 kept, a dummy is left out, and a transistor without its width is refused.
+
+`python3 tests/logic_test.py` checks the logic bench (benches/logic.py with benches/logic_tb.sv,
+logic_check.sv and logic_reset.sv) in Icarus, each case on copies in a temporary folder:
+
+| Case | What it checks |
+|---|---|
+| logic_check_known | the expected outcome of a search (reads, code with its margin and saturation, fail, cycles to done, and the flag's hysteresis) against hand-worked answers in cases/logic_check_known.sv, including a flag that is low at one code and high below it |
+| logic_wrong_expectation | a bench whose expected code for load_functional is one too high counts exactly one failure and names that case |
+| logic_reset_left_out | a trim whose DONE is left out of the reset gives unknown_outputs = 1 |
+| logic_missing_params, logic_garbled_params | a missing parameter file, or one with a value that is not a number, fails the run and prints no failures figure |
+| logic_unfinished | a bench that stops before its figures fails the run |
