@@ -315,18 +315,18 @@ module logic_tb;
 
     // load during a search and after it with test high, then test falls, then a load
     quench();
-    launch(600.0, 0, SETTLE_LONG);
+    launch(300.0, 0, SETTLE_LONG);
     high = steady_flags(1'b0);
     reads = reads_made(high);
     fork
       wait_done(search_limit(SETTLE_LONG));
       begin
-        idle(SETTLE_LONG / 2);
+        idle(SETTLE_LONG + 2 + SETTLE_LONG / 2);
         pulse_load(5'd5);
       end
     join
     report("load_during_search", search_code(high, 0), 1'b1, search_fails(high),
-           cycles_to_done(reads, SETTLE_LONG), seen_cycles(), "esr 600 ohm, trim 5");
+           cycles_to_done(reads, SETTLE_LONG), seen_cycles(), "esr 300 ohm, trim 5");
     pulse_load(5'd7);
     idle(10);
     report("load_while_testing", search_code(high, 0), 1'b1, search_fails(high), -1, -1, "trim 7");
@@ -334,9 +334,9 @@ module logic_tb;
     test = 0;
     idle(2 * (SETTLE_LONG + 2));
     report("test_falls_after_done", search_code(high, 0), 1'b1, search_fails(high), -1, -1, "");
-    pulse_load(5'd13);
+    pulse_load(5'd9);
     idle(2);
-    report("load_functional", 5'd13, 1'b1, search_fails(high), -1, -1, "trim 13");
+    report("load_functional", 5'd9, 1'b1, search_fails(high), -1, -1, "trim 9");
 
     // code 0 held for 50 ms with the 600 ohm crystal, then searches from the envelope's floor;
     // the second swaps in a crystal that the search can find in case 600 ohm never raises the flag

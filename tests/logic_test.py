@@ -51,7 +51,7 @@ def check_functions(work):
 
 def wrong_expectation(work):
     bench = edited(BENCHES / "logic_tb.sv", work, "logic_tb.sv",
-                   'report("load_functional", 5\'d13,', 'report("load_functional", 5\'d14,')
+                   'report("load_functional", 5\'d9,', 'report("load_functional", 5\'d10,')
     code, output = runner(work, "--bench", str(bench))
     problems = []
     if code != 0:

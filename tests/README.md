@@ -58,7 +58,7 @@ logic_check.sv and logic_reset.sv) in Icarus, each case on copies in a temporary
 | Case | What it checks |
 |---|---|
 | logic_check_known | the expected outcome of a search (reads, code with its margin and saturation, fail, cycles to done, and the flag's hysteresis) against hand-worked answers in cases/logic_check_known.sv, including a flag that is low at one code and high below it |
-| logic_wrong_expectation | a bench whose expected code for load_functional is one too high counts exactly one failure and names that case |
+| logic_wrong_expectation | a bench whose expected code for load_functional is one too high (10 for a trim of 9) counts exactly one failure and names that case |
 | logic_reset_left_out | a trim whose DONE is left out of the reset gives unknown_outputs = 1 |
 | logic_missing_params, logic_garbled_params | a missing parameter file, or one with a value that is not a number, fails the run and prints no failures figure |
 | logic_unfinished | a bench that stops before its figures fails the run |
