@@ -84,7 +84,9 @@ bench and corner that made them; a finding marked open has no test yet.
      - CODE was internal, and a later reset or LOAD overwrote a search result.
      - medium
      - CODE is an output, LOAD is ignored while TEST is high, and CODE holds when TEST falls.
-     - Open: the trim logic is not built yet.
+     - Covered: the logic bench's cases reset_mid_search, load_while_testing,
+       test_falls_mid_search and test_falls_after_done, and its searches that compare CODE
+       after DONE with the model's answer (see the trim logic reference).
    * - R9
      - The model's envelope has no floor and underflows at code 0 with a 600 ohm crystal.
      - medium
