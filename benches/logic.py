@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Icarus runs of the drive-margin search: the self-checking bench around the model, then the reset test."""
+"""Logic bench: the drive-margin search around the model in Icarus, then the reset test."""
 import argparse
 import os
 import re
@@ -56,11 +56,9 @@ def main():
             print(f"logic: no file {path}")
             return 1
 
-    if os.environ.get("SIGNOFF_DIR"):
-        work = Path(os.environ["SIGNOFF_DIR"])
-        work.mkdir(parents=True, exist_ok=True)
-    else:
-        work = Path(tempfile.mkdtemp(prefix="logic_"))
+    own_work = not os.environ.get("SIGNOFF_DIR")
+    work = Path(tempfile.mkdtemp(prefix="logic_")) if own_work else Path(os.environ["SIGNOFF_DIR"])
+    work.mkdir(parents=True, exist_ok=True)
     check = ROOT / "benches" / "logic_check.sv"
     try:
         bench = simulate("logic_tb", [args.rtl, args.model, check, args.bench],
@@ -71,6 +69,9 @@ def main():
     except (RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"logic: {error}")
         return 1
+    finally:
+        if own_work:
+            shutil.rmtree(work, ignore_errors=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"logic: simulation cpu time {cpu.ru_utime + cpu.ru_stime:.1f} s")
     return 0

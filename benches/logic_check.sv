@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
-// expected outcome of a drive-margin search, from the flag that each read would see
-// (high[c] is the flag read at code c; reads run from code 31 down and stop at the first low)
+// expected outcome of a drive-margin search. high[c] is the flag that the read at code c
+// would see, and the reads run from code 31 down to the first low one.
 package logic_check;
 
   // the detector has hysteresis, so the threshold that matters depends on the flag's state

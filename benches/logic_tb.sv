@@ -3,8 +3,6 @@
 module logic_tb;
   import logic_check::*;
 
-  // tester clock of 1 MHz, so a 16-bit settle count reaches 65 ms; its edges sit 250 ns
-  // away from the model's 1 us steps to avoid races between the two
   localparam int SETTLE_LONG = 5000;
   localparam real DEAD_OHM = 1e4;
 
@@ -25,6 +23,8 @@ module logic_tb;
 
   luano_model model (.code(code), .osc_ok(osc_ok));
 
+  // tester clock of 1 MHz, so a 16-bit settle count reaches 65 ms. Its edges sit 250 ns
+  // away from the model's 1 us steps to avoid races between the two.
   initial begin
     #250;
     forever begin
@@ -271,7 +271,6 @@ module logic_tb;
     // reset in mid-search
     quench();
     launch(300.0, 0, SETTLE_LONG);
-    high = steady_flags(1'b0);
     idle(2 * (SETTLE_LONG + 2) + SETTLE_LONG / 2);
     rst_n = 0;
     #100;
