@@ -91,7 +91,7 @@ every case also passed with the long settle count cut to 1000. At 700 the flag h
 risen at code 31 in the 300 ohm searches, which reported FAIL, and the 150 ohm search went one
 code too low, so 5000 leaves a factor of five.
 
-The results below are from ``signoff sim signoff/luano.toml logic --corner tt`` (19.7 s of
+The results below are from ``signoff sim signoff/luano.toml logic --corner tt`` (21.6 s of
 CPU time), with model/params_tt.txt as committed, which holds provisional typical estimates
 until ``make model-params`` writes it from the block runs. Each expected value is CODE, DONE,
 FAIL and the cycles from START to DONE.
