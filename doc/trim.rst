@@ -18,7 +18,7 @@ RST_N           input     asynchronous reset, active low: CODE = 16, DONE and FA
 TEST            input     test mode
 START           input     a rising edge starts the search while TEST is high
 SETTLE[15:0]    input     settle count, in TCLK cycles
-MARGIN[4:0]     input     codes added to the lowest sustaining code
+MARGIN[4:0]     input     codes added to the lowest code that kept the flag high
 OSC_OK          input     detector flag, asynchronous to TCLK
 TRIM[4:0]       input     functional-mode code
 LOAD            input     copies TRIM into CODE while TEST is low and no search runs
@@ -48,7 +48,8 @@ not, so the tester can read the result on CODE and program it later with LOAD.
 Note that OSC_OK reports an XI amplitude above 150 mV, with hysteresis. The search therefore
 finds the lowest code whose steady amplitude stays above the flag's falling threshold, which
 can be several codes above the lowest code that sustains oscillation. With a short SETTLE the
-envelope has not settled, and the read flag is the one of a code or more above.
+envelope has not settled at each read, so the flag that is read can belong to a code or more
+above the current one.
 
 Timing
 ------
@@ -66,8 +67,8 @@ each further step                                 SETTLE + 2
 START to DONE                                     n (SETTLE + 2)
 ================================================= ======================
 
-n is the number of reads, 32 - c where c is the last code read: the code whose read was low,
-0 when code 0 was read high, and 31 (n = 1) for a FAIL. For example, a search that finds
+Here n is the number of reads, 32 - c, where c is the last code read. That is the code whose
+read was low, 0 when code 0 was read high, and 31 for a FAIL (n = 1). For example, a search that finds
 code 13 reads down to code 12, so n = 20, and with SETTLE = 5000 DONE rises 100,040 cycles
 after START.
 
