@@ -22,7 +22,7 @@ Setting                     Value
 platform                    sky130hd, RTL read by Yosys's slang frontend
 corners (CORNERS)           slow: sky130_fd_sc_hd__ss_n40C_1v60, fast: sky130_fd_sc_hd__ff_n40C_1v95
 die and core                90 x 90 um die, 70 x 70 um core
-placement density           0.60
+placement density           0.65
 HOLD_SLACK_MARGIN           0.1 ns
 SETUP_SLACK_MARGIN          0 ns
 OR_SEED                     1 (the detailed router's seed, the flow's only one)
@@ -31,7 +31,7 @@ NUM_CORES                   the machine's core count, at most 4
 
 The block works from 1.6 to 1.98 V over -40 to 85 C. At 1.6 V the cold slow library is slower
 than the hot one on this block. Timed by flow/timing.tcl on the database of the run under
-Results, ss at 100 C gives 1.222 ns of setup slack and ss at -40 C gives 0.532 ns, so the slow
+Results, ss at 100 C gives 1.192 ns of setup slack and ss at -40 C gives 0.528 ns, so the slow
 corner is ss at -40 C and 1.6 V. The fast corner is ff at -40 C and 1.95 V, the highest
 supply that the kit characterises, and it sets hold. The flow repairs both corners at once,
 and the derate is written in the SDC so that its repairs see it.
@@ -98,22 +98,22 @@ the 17-bit settle counter, on the machine's 8 cores with NUM_CORES = 4.
 ================================= ==================================
 Figure                            Value
 ================================= ==================================
-setup slack, slow                 0.532 ns
-hold slack, slow                  0.657 ns
-setup slack, fast                 8.660 ns
-hold slack, fast                  0.139 ns
+setup slack, slow                 0.528 ns
+hold slack, slow                  1.017 ns
+setup slack, fast                 8.647 ns
+hold slack, fast                  0.140 ns
 router DRC violations             0
 antenna violations                0
 slew, capacitance, fanout         0
-cells (taps included, fill not)   432, of which 118 hold buffers and 67 taps
-cell area                         3745 um2, 79% of the core
-wall time                         84 s
-CPU time                          130 s
+cells (taps included, fill not)   431, of which 118 hold buffers and 67 taps
+cell area                         3735 um2, 79% of the core
+wall time                         89 s
+CPU time                          134 s
 ================================= ==================================
 
 The worst setup path runs from SETTLE through the settle counter's load value (SETTLE + 1, a
 ripple of half adders) into the count register: 8 ns of input delay, about 6.5 ns of carry
-chain and three hold buffers at the slow corner. The hold buffers are there because the
+chain and three hold buffers, each near 1.1 ns at the slow corner. The hold buffers are there because the
 tester inputs may change at the clock edge itself (0 ns minimum input delay) while the clock
 reaches the registers through the tree 0.25 ns later at the fast corner and 0.7 ns later at
 the slow one.

@@ -15,7 +15,7 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export DIE_AREA = 0 0 90 90
 export CORE_AREA = 10 10 80 80
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.65
 
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.0
