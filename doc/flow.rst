@@ -31,7 +31,8 @@ NUM_CORES                   the machine's core count, at most 4
 
 The block works from 1.6 to 1.98 V over -40 to 85 C. At 1.6 V the cold slow library is slower
 than the hot one on this block. Timed by flow/timing.tcl on the database of the run under
-Results, ss at 100 C gives 1.192 ns of setup slack and ss at -40 C gives 0.528 ns, so the slow
+Results with the earlier settle counter (SETTLE + 1 loaded through an adder), ss at 100 C gave
+1.192 ns of setup slack and ss at -40 C gave 0.528 ns, so the slow
 corner is ss at -40 C and 1.6 V. The fast corner is ff at -40 C and 1.95 V, the highest
 supply that the kit characterises, and it sets hold. The flow repairs both corners at once,
 and the derate is written in the SDC so that its repairs see it.
@@ -93,27 +94,29 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/luano.toml flow --corner tt`` on the RTL with
-the 17-bit settle counter, on the machine's 8 cores with NUM_CORES = 4.
+the 16-bit settle counter and its read state, on the machine's 8 cores with NUM_CORES = 4.
 
 ================================= ==================================
 Figure                            Value
 ================================= ==================================
-setup slack, slow                 0.528 ns
-hold slack, slow                  1.017 ns
-setup slack, fast                 8.647 ns
-hold slack, fast                  0.140 ns
+setup slack, slow                 4.402 ns
+hold slack, slow                  0.506 ns
+setup slack, fast                 9.608 ns
+hold slack, fast                  0.115 ns
 router DRC violations             0
 antenna violations                0
 slew, capacitance, fanout         0
-cells (taps included, fill not)   431, of which 118 hold buffers and 67 taps
-cell area                         3735 um2, 79% of the core
-wall time                         89 s
-CPU time                          134 s
+cells (taps included, fill not)   410, of which 81 hold buffers and 67 taps
+cell area                         3518 um2, 74.5% of the core
+wall time                         86 s
+CPU time                          146 s
 ================================= ==================================
 
-The worst setup path runs from SETTLE through the settle counter's load value (SETTLE + 1, a
-ripple of half adders) into the count register: 8 ns of input delay, about 6.5 ns of carry
-chain and three hold buffers, each near 1.1 ns at the slow corner. The hold buffers are there because the
+The worst setup path runs from MARGIN through the saturating adder into the CODE register,
+after 8 ns of input delay. With the earlier counter, which loaded SETTLE + 1 through a ripple
+of half adders, the worst path ran from SETTLE into the count register and left 0.528 ns; the
+counter now loads SETTLE itself and the read takes one more state, with the same timing at
+the pins. The hold buffers are there because the
 tester inputs may change at the clock edge itself (0 ns minimum input delay) while the clock
 reaches the registers through the tree 0.25 ns later at the fast corner and 0.7 ns later at
 the slow one.

@@ -3,8 +3,8 @@ Trim logic
 
 The trim block (rtl/trim.sv) holds the oscillator's 5-bit drive code and runs the tester's
 drive-margin search. It is synthesised logic clocked by TCLK, never by CLK, because the
-oscillator stops during a search. It contains the code register, a two-state controller, a
-17-bit settle counter, the lowest code seen with the flag high, and a two-stage synchroniser
+oscillator stops during a search. It contains the code register, a three-state controller
+(idle, settling, reading), a 16-bit settle counter, the lowest code seen with the flag high, and a two-stage synchroniser
 on OSC_OK. RST_N clears every register asynchronously.
 
 Ports

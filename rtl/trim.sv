@@ -13,13 +13,13 @@ module trim (
     output logic        FAIL
 );
 
-  typedef enum logic [1:0] {IDLE, SETTLING} state_t;
+  typedef enum logic [1:0] {IDLE, SETTLING, READING} state_t;
 
   localparam logic [4:0] RESET_CODE = 5'd16;
   localparam logic [4:0] FULL_SCALE = 5'd31;
 
   state_t      state;
-  logic [16:0] count;
+  logic [15:0] count;
   logic [4:0]  lowest;
   logic        start_seen;
   logic        flag_meta, flag_sync;
@@ -45,8 +45,8 @@ module trim (
 
   assign start_pulse = START && !start_seen;
 
-  // the count covers the settle time and the synchroniser's two stages, so the flag that
-  // is read was sampled SETTLE cycles after the code changed
+  // the flag is read one cycle after the count runs out, so that the synchroniser's first
+  // stage sampled it SETTLE cycles after the code changed
   always_ff @(posedge TCLK or negedge RST_N) begin
     if (!RST_N) begin
       state      <= IDLE;
@@ -65,7 +65,7 @@ module trim (
             state  <= SETTLING;
             CODE   <= FULL_SCALE;
             lowest <= FULL_SCALE;
-            count  <= {1'b0, SETTLE} + 17'd1;
+            count  <= SETTLE;
             DONE   <= 1'b0;
             FAIL   <= 1'b0;
           end else if (!TEST && LOAD) begin
@@ -78,7 +78,15 @@ module trim (
           if (!TEST) begin
             state <= IDLE;
           end else if (count != 0) begin
-            count <= count - 17'd1;
+            count <= count - 16'd1;
+          end else begin
+            state <= READING;
+          end
+        end
+
+        READING: begin
+          if (!TEST) begin
+            state <= IDLE;
           end else if (flag_sync) begin
             lowest <= CODE;
             if (CODE == 0) begin
@@ -86,8 +94,9 @@ module trim (
               CODE  <= MARGIN;
               DONE  <= 1'b1;
             end else begin
+              state <= SETTLING;
               CODE  <= CODE - 5'd1;
-              count <= {1'b0, SETTLE} + 17'd1;
+              count <= SETTLE;
             end
           end else if (CODE == FULL_SCALE) begin
             state <= IDLE;
