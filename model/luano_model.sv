@@ -3,7 +3,7 @@
 // Real-number model of the oscillator: drive current, amplifier, Pierce network and crystal
 // envelope. It leaves out the clipping of XO at the supply rails and the amplifier's triode
 // region at large swing, which limit the real steady amplitude, so steady_amplitude() reads
-// high; the flag thresholds and the lowest sustaining code are small-signal or near it.
+// high. The lowest sustaining code and the flag thresholds are small-signal or near it.
 module luano_model #(
   parameter real step_ns = 1000.0
 ) (
@@ -37,24 +37,28 @@ module luano_model #(
   real mirror_i0_a;
   real mirror_lsb_a;
   real amp_is_a;
+  real amp_theta;
   real amp_n;
   real amp_vt_v;
-  real xi_c_f;
-  real xi_g_s;
-  real xo_c_f;
-  real xo_g_s;
-  real xo_g_per_a;
-  real admittance_i_a;
-  real x_c_f;
-  real x_g_s;
+  real admittance_low_a;
+  real admittance_high_a;
+  real xi_g_low_s, xi_g_high_s;
+  real xi_c_low_f, xi_c_high_f;
+  real xo_g_low_s, xo_g_high_s;
+  real xo_c_low_f, xo_c_high_f;
+  real x_g_low_s, x_g_high_s;
+  real x_c_low_f, x_c_high_f;
+  real cm_low_f, cm_high_f;
+
   real ut_v;
+  bit flag_off;
 
   real gm_table [0:31][0:table_points-1];
   bit table_ready [0:31];
 
   // parameter file
 
-  localparam int param_count = 16;
+  localparam int param_count = 25;
   string param_names [0:param_count-1];
   real param_values [0:param_count-1];
   bit param_found [0:param_count-1];
@@ -79,9 +83,12 @@ module luano_model #(
     real value;
     bit known;
     params_path = path;
-    param_names = '{"temp_c", "mirror_i0_a", "mirror_lsb_a", "amp_is_a", "amp_n", "amp_vt_v",
-                    "xi_c_f", "xi_g_s", "xo_c_f", "xo_g_s", "xo_g_per_a", "admittance_i_a",
-                    "x_c_f", "x_g_s", "flag_rise_v", "flag_fall_v"};
+    param_names = '{"temp_c", "mirror_i0_a", "mirror_lsb_a", "amp_is_a", "amp_theta", "amp_n",
+                    "amp_vt_v", "admittance_low_a", "admittance_high_a",
+                    "xi_g_low_s", "xi_g_high_s", "xi_c_low_f", "xi_c_high_f",
+                    "xo_g_low_s", "xo_g_high_s", "xo_c_low_f", "xo_c_high_f",
+                    "x_g_low_s", "x_g_high_s", "x_c_low_f", "x_c_high_f",
+                    "cm_low_f", "cm_high_f", "flag_rise_v", "flag_fall_v"};
     for (int k = 0; k < param_count; k++) param_found[k] = 1'b0;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "luano_model: cannot open parameter file '%s'", path);
@@ -110,22 +117,39 @@ module luano_model #(
     mirror_i0_a = param("mirror_i0_a");
     mirror_lsb_a = param("mirror_lsb_a");
     amp_is_a = param("amp_is_a");
+    amp_theta = param("amp_theta");
     amp_n = param("amp_n");
     amp_vt_v = param("amp_vt_v");
-    xi_c_f = param("xi_c_f");
-    xi_g_s = param("xi_g_s");
-    xo_c_f = param("xo_c_f");
-    xo_g_s = param("xo_g_s");
-    xo_g_per_a = param("xo_g_per_a");
-    admittance_i_a = param("admittance_i_a");
-    x_c_f = param("x_c_f");
-    x_g_s = param("x_g_s");
-    flag_rise_v = param("flag_rise_v");
-    flag_fall_v = param("flag_fall_v");
-    if (!(mirror_lsb_a > 0.0 && mirror_i0_a > 0.0 && amp_is_a > 0.0 && amp_n > 0.5
-          && xi_c_f >= 0.0 && xo_c_f >= 0.0 && x_c_f >= 0.0 && admittance_i_a > 0.0
-          && flag_rise_v > flag_fall_v && flag_fall_v > 0.0 && temp_c > -273.0))
+    admittance_low_a = param("admittance_low_a");
+    admittance_high_a = param("admittance_high_a");
+    xi_g_low_s = param("xi_g_low_s");
+    xi_g_high_s = param("xi_g_high_s");
+    xi_c_low_f = param("xi_c_low_f");
+    xi_c_high_f = param("xi_c_high_f");
+    xo_g_low_s = param("xo_g_low_s");
+    xo_g_high_s = param("xo_g_high_s");
+    xo_c_low_f = param("xo_c_low_f");
+    xo_c_high_f = param("xo_c_high_f");
+    x_g_low_s = param("x_g_low_s");
+    x_g_high_s = param("x_g_high_s");
+    x_c_low_f = param("x_c_low_f");
+    x_c_high_f = param("x_c_high_f");
+    cm_low_f = param("cm_low_f");
+    cm_high_f = param("cm_high_f");
+    if (!(mirror_lsb_a > 0.0 && mirror_i0_a > 0.0 && amp_is_a > 0.0 && amp_theta >= 0.0
+          && amp_n > 0.5 && admittance_high_a > admittance_low_a && admittance_low_a > 0.0
+          && xo_g_low_s > 0.0 && xo_g_high_s > 0.0 && xi_c_low_f >= 0.0 && xi_c_high_f >= 0.0
+          && xo_c_low_f >= 0.0 && xo_c_high_f >= 0.0 && x_c_low_f >= 0.0 && x_c_high_f >= 0.0
+          && temp_c > -273.0))
       $fatal(1, "luano_model: %s: a parameter is out of range", path);
+
+    // the model bench runs without the flag bench's thresholds, and osc_ok then stays unknown
+    if (!flag_off) begin
+      flag_rise_v = param("flag_rise_v");
+      flag_fall_v = param("flag_fall_v");
+      if (!(flag_rise_v > flag_fall_v && flag_fall_v > 0.0))
+        $fatal(1, "luano_model: %s: flag thresholds out of order", path);
+    end
     ut_v = boltzmann_over_charge * (temp_c + 273.15);
   endfunction
 
@@ -135,7 +159,8 @@ module luano_model #(
     return mirror_i0_a + c * mirror_lsb_a;
   endfunction
 
-  // amplifier: ekv interpolation, i = is ln^2(1 + exp((v - vt) / (2 n ut)))
+  // amplifier: ekv interpolation with mobility reduction, i = is q^2 / (1 + theta q) where
+  // q = ln(1 + exp((v - vt) / (2 n ut)))
 
   function automatic real softplus(input real x);
     if (x > 0.0) return x + $ln(1.0 + $exp(-x));
@@ -145,26 +170,31 @@ module luano_model #(
   function automatic real ekv_current_a(input real v);
     real q;
     q = softplus((v - amp_vt_v) / (2.0 * amp_n * ut_v));
-    return amp_is_a * q * q;
+    return amp_is_a * q * q / (1.0 + amp_theta * q);
+  endfunction
+
+  // di/dv = is q (2 + theta q) / (1 + theta q)^2 * dq/dv, dq/dv = (1 - exp(-q)) / (2 n ut)
+  function automatic real ekv_gm_from_q(input real q);
+    return amp_is_a * q * (2.0 + amp_theta * q) * (1.0 - $exp(-q))
+           / ((1.0 + amp_theta * q) * (1.0 + amp_theta * q) * 2.0 * amp_n * ut_v);
   endfunction
 
   function automatic real ekv_gm_at_v(input real v);
-    real x;
-    x = (v - amp_vt_v) / (2.0 * amp_n * ut_v);
-    return amp_is_a * softplus(x) / (1.0 + $exp(-x)) / (amp_n * ut_v);
+    return ekv_gm_from_q(softplus((v - amp_vt_v) / (2.0 * amp_n * ut_v)));
   endfunction
 
-  // gm at a drain current, the same fit written in i
+  function automatic real ekv_q_at_i(input real i);
+    real ratio;
+    ratio = i / amp_is_a;
+    return (amp_theta * ratio + $sqrt(amp_theta * amp_theta * ratio * ratio + 4.0 * ratio)) / 2.0;
+  endfunction
+
   function automatic real small_signal_gm_s(input real i);
-    real q;
-    q = $sqrt(i / amp_is_a);
-    return $sqrt(i * amp_is_a) * (1.0 - $exp(-q)) / (amp_n * ut_v);
+    return ekv_gm_from_q(ekv_q_at_i(i));
   endfunction
 
   function automatic real gate_voltage_v(input real i);
-    real q;
-    q = $sqrt(i / amp_is_a);
-    return amp_vt_v + 2.0 * amp_n * ut_v * $ln($exp(q) - 1.0);
+    return amp_vt_v + 2.0 * amp_n * ut_v * $ln($exp(ekv_q_at_i(i)) - 1.0);
   endfunction
 
   // gate bias at xi amplitude a: rf holds the gate's dc where the mean drain current equals
@@ -227,15 +257,15 @@ module luano_model #(
     table_ready[c] = 1'b1;
   endfunction
 
-  // gm(a) from the table, log-linear; below its first point the small-signal value is
+  // gm(a) from the table, log-linear. below its first point the small-signal value is
   // joined in a^2, and past its last one the current pulses give gm = 2 i / a
   function automatic real transconductance_s(input int c, input real a);
     real gm0;
     real position;
     int k;
-    if (!table_ready[c]) fill_table(c);
     gm0 = small_signal_gm_s(drive_current_a(c));
     if (a <= 0.0) return gm0;
+    if (!table_ready[c]) fill_table(c);
     if (a < table_start_v)
       return gm0 + (gm_table[c][0] - gm0) * (a / table_start_v) * (a / table_start_v);
     position = 8.0 * $ln(a / table_start_v) / $ln(2.0);
@@ -245,18 +275,27 @@ module luano_model #(
     return gm_table[c][k] + (position - k) * (gm_table[c][k + 1] - gm_table[c][k]);
   endfunction
 
-  // pierce network
+  // network elements between the core's admittance at codes 0 and 31: linear in the drive
+  // current, and the conductance at xo as a power of it (the amplifier's gds and the
+  // mirror's output conductance both grow more slowly than the current)
 
-  function automatic real xo_conductance_s(input int c);
-    return xo_g_s + xo_g_per_a * (drive_current_a(c) - admittance_i_a);
+  function automatic real between(input real low, input real high, input real i);
+    return low + (high - low) * (i - admittance_low_a) / (admittance_high_a - admittance_low_a);
   endfunction
 
-  // two nodes: y1 at xi and y2 at xo to ground, yx between them (rf, cgd, c0), gm from xi
-  // to xo. a unit current into xo and out of xi gives z = (y1 + y2 + gm) / (y1 y2 + yx (y1
-  // + y2 + gm)) at the crystal terminals, with the motional arm removed
-  function automatic real network_negres_ohm(input real gm, input real g1, input real c1,
-                                             input real g2, input real c2, input real gx,
-                                             input real cx);
+  function automatic real xo_conductance_s(input real i);
+    return xo_g_low_s * $pow(i / admittance_low_a,
+                             $ln(xo_g_high_s / xo_g_low_s) / $ln(admittance_high_a / admittance_low_a));
+  endfunction
+
+  // pierce network: two nodes, y1 at xi and y2 at xo to ground, yx between them (rf, cgd,
+  // c0), and gm - j w cm from xi into xo. a unit current into xo and out of xi gives the
+  // impedance at the crystal terminals, with the motional arm removed:
+  // z = (y1 + y2 + gm) / (y1 y2 + yx (y1 + y2 + gm))
+  function automatic real network_negres_ohm(input real gm, input real cm,
+                                             input real g1, input real c1,
+                                             input real g2, input real c2,
+                                             input real gx, input real cx);
     real w;
     real b1;
     real b2;
@@ -270,15 +309,22 @@ module luano_model #(
     b2 = w * c2;
     bx = w * cx;
     num_re = g1 + g2 + gm;
-    num_im = b1 + b2;
+    num_im = b1 + b2 - w * cm;
     den_re = g1 * g2 - b1 * b2 + gx * num_re - bx * num_im;
     den_im = g1 * b2 + b1 * g2 + gx * num_im + bx * num_re;
     return -(num_re * den_re + num_im * den_im) / (den_re * den_re + den_im * den_im);
   endfunction
 
   function automatic real negres_ohm(input int c, input real a);
-    return network_negres_ohm(transconductance_s(c, a), xi_g_s, xi_c_f + load_xi_f,
-                              xo_conductance_s(c), xo_c_f + load_xo_f, x_g_s, x_c_f + c0_f);
+    real i;
+    i = drive_current_a(c);
+    return network_negres_ohm(transconductance_s(c, a), between(cm_low_f, cm_high_f, i),
+                              between(xi_g_low_s, xi_g_high_s, i),
+                              between(xi_c_low_f, xi_c_high_f, i) + load_xi_f,
+                              xo_conductance_s(i),
+                              between(xo_c_low_f, xo_c_high_f, i) + load_xo_f,
+                              between(x_g_low_s, x_g_high_s, i),
+                              between(x_c_low_f, x_c_high_f, i) + c0_f);
   endfunction
 
   function automatic int lowest_sustaining_code();
@@ -310,8 +356,9 @@ module luano_model #(
     esr_ohm = 60.0;
     c0_f = 3.0e-12;
     amplitude_v = floor_v;
-    osc_ok = 1'b0;
     for (int c = 0; c < 32; c++) table_ready[c] = 1'b0;
+    flag_off = $test$plusargs("no_flag");
+    osc_ok = flag_off ? 1'bx : 1'b0;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "luano_model: no +params=PATH");
     read_params(path);
     void'($value$plusargs("esr=%g", esr_ohm));
@@ -325,7 +372,8 @@ module luano_model #(
     r = $isunknown(code) ? 0.0 : negres_ohm(code, amplitude_v);
     amplitude_v = amplitude_v * $exp((r - esr_ohm) * step_ns * 1.0e-9 / (2.0 * motional_inductance_h));
     if (amplitude_v < floor_v) amplitude_v = floor_v;
-    if (!osc_ok && amplitude_v >= flag_rise_v) osc_ok = 1'b1;
+    if (flag_off) osc_ok = 1'bx;
+    else if (!osc_ok && amplitude_v >= flag_rise_v) osc_ok = 1'b1;
     else if (osc_ok && amplitude_v <= flag_fall_v) osc_ok = 1'b0;
   end
 
