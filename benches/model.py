@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import make_params  # noqa: E402
 
+CORE = ROOT / "top" / "luano_core.spice"
 ESRS = [150.0, 300.0, 600.0]
 C0_F = 3e-12
 NO_CODE = 32
@@ -29,8 +30,7 @@ class BenchError(Exception):
 
 def assemble(deck, header, netlist, params=""):
     lines = (ROOT / "benches" / deck).read_text().splitlines()
-    includes = [f".include {header}", f".include {netlist}",
-                f".include {ROOT / 'top' / 'luano_core.spice'}"]
+    includes = [f".include {header}", f".include {netlist}", f".include {CORE}"]
     return "\n".join([lines[0]] + includes + ([params] if params else []) + lines[1:]) + "\n"
 
 
@@ -77,6 +77,10 @@ def lowest_sustaining(resistances, esr):
         if ohm > esr:
             return code
     return NO_CODE
+
+
+def worst_error(errors):
+    return max(errors, key=abs)
 
 
 def code_error(model_codes, spice_codes):
@@ -153,7 +157,7 @@ def bench(header, netlist, work, corner, esrs, c0):
         figures[f"model_code_{esr:g}"] = model_codes[esr]
         figures[f"spice_code_{esr:g}"] = spice_codes[esr]
     errors = [m - s for m, s in zip(model_ohms, spice_ohms)]
-    figures["r_error_worst_ohm"] = max(errors, key=abs)
+    figures["r_error_worst_ohm"] = worst_error(errors)
     for code in range(32):
         figures[f"spice_ohm_code{code}"] = spice_ohms[code]
         figures[f"model_ohm_code{code}"] = model_ohms[code]

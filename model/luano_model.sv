@@ -159,34 +159,40 @@ module luano_model #(
     return mirror_i0_a + c * mirror_lsb_a;
   endfunction
 
-  // amplifier: ekv interpolation with mobility reduction, i = is q^2 / (1 + theta q) where
-  // q = ln(1 + exp((v - vt) / (2 n ut)))
+  // amplifier: charge-based ekv interpolation with mobility reduction,
+  // i = is (q^2 + q) / (1 + theta q) where (v - vt) / (n ut) = 2 q + ln q
 
-  function automatic real softplus(input real x);
-    if (x > 0.0) return x + $ln(1.0 + $exp(-x));
-    return $ln(1.0 + $exp(x));
-  endfunction
-
-  function automatic real ekv_current_a(input real v);
-    real q;
-    q = softplus((v - amp_vt_v) / (2.0 * amp_n * ut_v));
-    return amp_is_a * q * q / (1.0 + amp_theta * q);
-  endfunction
-
-  // di/dv = is q (2 + theta q) / (1 + theta q)^2 * dq/dv, dq/dv = (1 - exp(-q)) / (2 n ut)
-  function automatic real ekv_gm_from_q(input real q);
-    return amp_is_a * q * (2.0 + amp_theta * q) * (1.0 - $exp(-q))
-           / ((1.0 + amp_theta * q) * (1.0 + amp_theta * q) * 2.0 * amp_n * ut_v);
-  endfunction
-
-  function automatic real ekv_gm_at_v(input real v);
-    return ekv_gm_from_q(softplus((v - amp_vt_v) / (2.0 * amp_n * ut_v)));
+  // newton in ln q, from above the root, where 2 q + ln q is convex
+  function automatic real ekv_q_at_v(input real v);
+    real normalized;
+    real y;
+    real step;
+    normalized = (v - amp_vt_v) / (amp_n * ut_v);
+    y = (normalized >= 2.0) ? $ln(normalized / 2.0) : normalized;
+    for (int iteration = 0; iteration < 100; iteration++) begin
+      step = (2.0 * $exp(y) + y - normalized) / (2.0 * $exp(y) + 1.0);
+      y = y - step;
+      if (step < 1.0e-12 && step > -1.0e-12) break;
+    end
+    return $exp(y);
   endfunction
 
   function automatic real ekv_q_at_i(input real i);
     real ratio;
+    real linear;
     ratio = i / amp_is_a;
-    return (amp_theta * ratio + $sqrt(amp_theta * amp_theta * ratio * ratio + 4.0 * ratio)) / 2.0;
+    linear = 1.0 - ratio * amp_theta;
+    return (-linear + $sqrt(linear * linear + 4.0 * ratio)) / 2.0;
+  endfunction
+
+  function automatic real ekv_current_from_q(input real q);
+    return amp_is_a * (q * q + q) / (1.0 + amp_theta * q);
+  endfunction
+
+  // di/dq times dq/dv = q / (n ut (2 q + 1))
+  function automatic real ekv_gm_from_q(input real q);
+    return amp_is_a * ((2.0 * q + 1.0) * (1.0 + amp_theta * q) - amp_theta * (q * q + q))
+           / ((1.0 + amp_theta * q) * (1.0 + amp_theta * q)) * q / (amp_n * ut_v * (2.0 * q + 1.0));
   endfunction
 
   function automatic real small_signal_gm_s(input real i);
@@ -194,7 +200,9 @@ module luano_model #(
   endfunction
 
   function automatic real gate_voltage_v(input real i);
-    return amp_vt_v + 2.0 * amp_n * ut_v * $ln($exp(ekv_q_at_i(i)) - 1.0);
+    real q;
+    q = ekv_q_at_i(i);
+    return amp_vt_v + amp_n * ut_v * (2.0 * q + $ln(q));
   endfunction
 
   // gate bias at xi amplitude a: rf holds the gate's dc where the mean drain current equals
@@ -206,7 +214,7 @@ module luano_model #(
     real mean_a;
     real slope;
     real weight;
-    real v;
+    real q;
     real step;
     bias_v = start_v;
     for (int iteration = 0; iteration < 100; iteration++) begin
@@ -214,9 +222,9 @@ module luano_model #(
       slope = 0.0;
       for (int k = 0; k <= quadrature_points / 2; k++) begin
         weight = (k == 0 || k == quadrature_points / 2) ? 1.0 : 2.0;
-        v = bias_v + a * $cos(2.0 * pi * k / quadrature_points);
-        mean_a = mean_a + weight * ekv_current_a(v);
-        slope = slope + weight * ekv_gm_at_v(v);
+        q = ekv_q_at_v(bias_v + a * $cos(2.0 * pi * k / quadrature_points));
+        mean_a = mean_a + weight * ekv_current_from_q(q);
+        slope = slope + weight * ekv_gm_from_q(q);
       end
       step = (mean_a - quadrature_points * i) / slope;
       bias_v = bias_v - step;
@@ -234,7 +242,8 @@ module luano_model #(
     for (int k = 0; k <= quadrature_points / 2; k++) begin
       theta = 2.0 * pi * k / quadrature_points;
       weight = (k == 0 || k == quadrature_points / 2) ? 1.0 : 2.0;
-      fundamental = fundamental + weight * ekv_current_a(bias_v + a * $cos(theta)) * $cos(theta);
+      fundamental = fundamental
+                    + weight * ekv_current_from_q(ekv_q_at_v(bias_v + a * $cos(theta))) * $cos(theta);
     end
     return 2.0 * fundamental / quadrature_points / a;
   endfunction

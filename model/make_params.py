@@ -135,20 +135,22 @@ def fit_line(xs, ys):
 
 
 def ekv_charge(current, is_a, theta):
-    # i = is q^2 / (1 + theta q), solved for q
+    # i = is (q^2 + q) / (1 + theta q), solved for q
     ratio = current / is_a
-    return (theta * ratio + math.sqrt((theta * ratio) ** 2 + 4 * ratio)) / 2
+    linear = 1 - ratio * theta
+    return (-linear + math.sqrt(linear ** 2 + 4 * ratio)) / 2
 
 
 def ekv_gm(current, is_a, theta, n, ut):
+    # di/dq times dq/dv, where (v - vt) / (n ut) = 2 q + ln q
     q = ekv_charge(current, is_a, theta)
-    return (is_a * q * (2 + theta * q) * (1 - math.exp(-q))
-            / ((1 + theta * q) ** 2 * 2 * n * ut))
+    slope = is_a * ((2 * q + 1) * (1 + theta * q) - theta * (q * q + q)) / (1 + theta * q) ** 2
+    return slope * q / (n * ut * (2 * q + 1))
 
 
 def ekv_gate_offset(current, is_a, theta, n, ut):
     q = ekv_charge(current, is_a, theta)
-    return 2 * n * ut * math.log(math.expm1(q))
+    return n * ut * (2 * q + math.log(q))
 
 
 def golden(cost, low, high, steps=70):
@@ -171,9 +173,10 @@ def fit_ekv(points, ut):
 
     def best_log_is(theta):
         return golden(lambda log_is: shape_cost(math.exp(log_is), theta)[0],
-                      math.log(1e-8), math.log(1e-1))
+                      math.log(1e-9), math.log(1e-1))
 
-    theta = golden(lambda t: shape_cost(math.exp(best_log_is(t)), t)[0], 0.0, 4.0, 50)
+    # theta under 1 keeps i(v) convex, which the model's bias search relies on
+    theta = golden(lambda t: shape_cost(math.exp(best_log_is(t)), t)[0], 0.0, 0.999, 50)
     is_a = math.exp(best_log_is(theta))
     return is_a, theta, shape_cost(is_a, theta)[1]
 
