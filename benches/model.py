@@ -28,6 +28,17 @@ class BenchError(Exception):
 
 # ngspice
 
+def spice_number(text):
+    """a number with an ngspice scale suffix, as signoff passes a crossing's value."""
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+              "p": 1e-12, "f": 1e-15}
+    text = text.strip().lower()
+    for suffix in sorted(scales, key=len, reverse=True):
+        if text.endswith(suffix):
+            return float(text[:-len(suffix)]) * scales[suffix]
+    return float(text)
+
+
 def assemble(deck, header, netlist, params=""):
     lines = (ROOT / "benches" / deck).read_text().splitlines()
     includes = [f".include {header}", f".include {netlist}", f".include {CORE}"]
@@ -166,10 +177,27 @@ def bench(header, netlist, work, corner, esrs, c0):
 
 
 def main(argv):
+    # another crystal comes from the command line or from signoff sim --at esr=... --at c0=...
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--esr", type=float, nargs="+", default=ESRS, help="crystal ESRs, ohm")
-    parser.add_argument("--c0", type=float, default=C0_F, help="crystal shunt capacitance, F")
+    parser.add_argument("--esr", type=float, nargs="+", help="crystal ESRs, ohm")
+    parser.add_argument("--c0", type=float, help="crystal shunt capacitance, F")
     args = parser.parse_args(argv[1:])
+    try:
+        if args.esr:
+            esrs = args.esr
+        elif os.environ.get("SIGNOFF_ESR"):
+            esrs = [spice_number(os.environ["SIGNOFF_ESR"])]
+        else:
+            esrs = ESRS
+        if args.c0 is not None:
+            c0 = args.c0
+        elif os.environ.get("SIGNOFF_C0"):
+            c0 = spice_number(os.environ["SIGNOFF_C0"])
+        else:
+            c0 = C0_F
+    except ValueError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
                if not os.environ.get(name)]
     if missing:
@@ -178,7 +206,7 @@ def main(argv):
     try:
         figures = bench(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                         Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", "?"),
-                        args.esr, args.c0)
+                        esrs, c0)
     except (BenchError, make_params.BlockRunError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
