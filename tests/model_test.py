@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tests"))
 import make_params  # noqa: E402
 import model as model_bench  # noqa: E402
+import record_unseen  # noqa: E402
 import run_cases  # noqa: E402
 
 W = 2 * math.pi * 16e6
@@ -466,6 +467,29 @@ def bench_without_environment():
                             capture_output=True, text=True, env=environment)
     if result.returncode == 0 or "code_error" in result.stdout:
         raise Failure("the model bench ran without its netlist")
+
+
+@test
+def record_unseen_run():
+    log = "\n".join(["code_error = 1", "model_code_450 = 9", "spice_code_450 = 8",
+                     "r_error_worst_ohm = -2.345", "model_ohm_code8 = 448.04",
+                     "spice_ohm_code8 = 452.51"])
+    text = record_unseen.section("", log, 0, 450, 2, "make model-unseen")
+    for expected in ("model-unseen", "450 ohm", "2 pF", "9", "-2.35 ohm", "448.0 ohm", "452.5 ohm",
+                     "meets"):
+        if expected not in text:
+            raise Failure(f"the record of a good run lacks '{expected}'")
+    failed = record_unseen.section("model tt c0=2p esr=450.0: the command of bench model exited "
+                                   "with 1: model bench: ngspice codes exited 1", "", 1, 450, 2,
+                                   "make model-unseen")
+    if "failed" not in failed or "ngspice codes exited 1" not in failed or "meets" in failed:
+        raise Failure(f"the record of a failed run reads: {failed}")
+    if "failed" not in record_unseen.section("", log.replace("code_error = 1\n", ""), 0, 450, 2,
+                                             "make model-unseen"):
+        raise Failure("a run without its code error was recorded as a result")
+    for text, expected in (("2p", 2e-12), ("450.0", 450.0), ("1meg", 1e6), ("3E-12", 3e-12)):
+        near(f"spice number {text}", model_bench.spice_number(text), expected, 1e-12)
+    raises("a spice number with a unit", ValueError, model_bench.spice_number, "2pF")
 
 
 def main(argv):

@@ -51,3 +51,32 @@ fingers of an extracted netlist, on the netlists in cases/netlists/: three finge
 device, one of them drawn source first, merge into one instance with their widths and
 junction areas summed on the right sides, a finger of another width and a wire capacitor are
 kept, a dummy is left out, and a transistor without its width is refused.
+
+`python3 tests/model_test.py` checks the real-number model (model/luano_model.sv, in Icarus), the
+script that fits its parameters (model/make_params.py) and the model bench (benches/model.py and
+its decks, on the stand-in cells of cases/stand_in/model_cells.spice and model_core.spice). Its
+Icarus benches and parameter files are in cases/model/. A failing test stays in and is listed in
+cases/misses.txt under its name.
+
+| Test | What it checks |
+|---|---|
+| model_network_lossless | the two-node solver against gm C1 C2/((gm C0)^2 + w^2 (C0 C1 + C0 C2 + C1 C2)^2) with no loss, 2 mS, 12, 12 and 3 pF (567.46 ohm) |
+| model_network_feedback_resistor | the solver with 20 kohm between the pins (over 10% below the lossless answer) against a nodal solution |
+| model_network_every_element | every element at once, transcapacitance included, against a nodal solution |
+| model_gm_exponential | small-signal gm = I/(n UT), large-signal gm(A) = gm 2 I1(u)/(u I0(u)) and the gate bias shift -n UT ln I0(u) of an exponential device, from the table and from the exact function |
+| model_gm_square_law | gm = 2 sqrt(k I) and gm(A) = 2 k sqrt(I/k - A^2/2) of a square-law device |
+| model_steady_amplitude | -R at the steady amplitude equals the ESR; a code that does not sustain has none |
+| model_model_lowest_code, model_bench_lowest_code | lowest sustaining code between two codes, below code 0, above code 31 (32), and -R equal to the ESR not sustaining |
+| model_bench_worst_over_esrs | the code error is the worst over the crystals whichever comes first, and the worst R error is kept with its sign |
+| model_envelope_growth | 500 steps of growth from the floor against exp((R - ESR) t/(2 Lm)) |
+| model_envelope_floor | 50 ms at code 0 with a 600 ohm crystal leaves the amplitude at the 1 uV floor |
+| model_flag_hysteresis | OSC_OK rises on the step that crosses 170 mV upward and falls on the one that crosses 140 mV downward |
+| model_params_must_be_whole | a parameter file that is missing, empty, garbled, short of a name, with an unknown or repeated name, or with the flag thresholds out of order stops the model |
+| model_fit_known_device | the fit recovers a known charge-based EKV device, the DAC line and the network elements |
+| model_block_runs_must_be_whole, model_code_sweep_must_be_whole | block runs and code sweeps that are short, garbled, from a false operating point or with the amplifier's current off the DAC run's are refused |
+| model_deck_admittance, model_deck_code_sweep | the admittance and code-sweep decks on a linear stand-in core: every element, and -R at each code against a nodal solution |
+| model_deck_dac | the DAC run's current at each code through a mirror with 0.2% gain error; a dead reference is refused |
+| model_deck_amplifier | the amplifier run's gm + gds against the slope of its own current over gate voltage |
+| model_bench_without_environment | the bench stops without its netlist and prints no figure |
+| model_record_unseen_run | the unseen-crystal record of a good run, of a failed one and of one without its figure; numbers with ngspice scale suffixes |
+
