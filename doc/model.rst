@@ -195,6 +195,22 @@ Crystal that the model was never run on
 ---------------------------------------
 
 .. unseen crystal: begin
+
+Made by ``make model-unseen``, which ran the model bench at tt with an ESR of 450 ohm and C0 of 2 pF.
+
+===========================================================  ==========
+Figure                                                       Value
+===========================================================  ==========
+Lowest sustaining code, model                                8
+Lowest sustaining code, transistors                          8
+Code error                                                   0
+-R at code 8, model                                          465.2 ohm
+-R at code 8, transistors                                    464.5 ohm
+Worst -R error over codes 0 to 31 (model minus transistors)  0.73 ohm
+===========================================================  ==========
+
+The run meets the model agreement row's limit of one code.
+
 .. unseen crystal: end
 
 Tests
