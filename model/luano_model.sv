@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 
-// Real-number model of the oscillator: drive current, amplifier, Pierce network and crystal
-// envelope. It leaves out the clipping of XO at the supply rails and the amplifier's triode
-// region at large swing, which limit the real steady amplitude, so steady_amplitude() reads
-// high. The lowest sustaining code and the flag thresholds are small-signal or near it.
+// the model has no rail at xo and no triode region in the amplifier, which limit the real
+// steady amplitude, so steady_amplitude() reads high (0.97 V at tt, code 16 and 60 ohm, where
+// the df bench reads 0.63 to 0.66 V over the corners). the lowest sustaining code and the
+// growth from small amplitudes do not depend on them. it also leaves out frequency pulling,
+// the detector's settling, noise and mismatch
 module luano_model #(
   parameter real step_ns = 1000.0
 ) (
