@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Known-answer tests of the real-number model, its parameter fit and the model bench."""
-import cmath
 import math
 import os
 import shutil
