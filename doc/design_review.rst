@@ -57,8 +57,13 @@ bench and corner that made them; a finding marked open has no test yet.
      - The lossless three-capacitor formula in the model is off by up to four codes near
        600 ohm.
      - high
-     - The model will solve the two-node network with the core's admittance at 16 MHz.
-     - Open: the model is not built yet.
+     - The model solves the two-node network with C1, C2, C0, the conductance at XO, Rf and
+       the transconductance's quadrature part, taken from the core's admittance at 16 MHz at
+       codes 0 and 31 and interpolated in the drive current, and gm(I) from a charge-based
+       EKV fit of the amplifier alone (within 0.16% from 140 to 220 uA).
+     - Covered: the model bench prints the R error at every code beside code_error (row
+       model_agreement). Every corner reads code_error = 0, with the worst R error 0.48 to
+       1.18 ohm (model bench, one ``signoff sim`` at each corner; see the model reference).
    * - R6
      - The small-signal branch reactance makes the describing-function amplitude read about
        12% high.
@@ -90,8 +95,13 @@ bench and corner that made them; a finding marked open has no test yet.
    * - R9
      - The model's envelope has no floor and underflows at code 0 with a 600 ohm crystal.
      - medium
-     - The envelope will be floored at the crystal's thermal noise (about 1 uV).
-     - Open: the model is not built yet.
+     - The envelope is floored at 1 uV, the crystal's thermal noise.
+     - Covered: the model test model_envelope_floor (50 ms at code 0 with 600 ohm leaves the
+       amplitude at the floor), and the logic bench's esr300_after_code0_hold, which holds
+       code 0 for 50 ms of model time with the 600 ohm crystal and then finds the expected
+       code with 300 ohm. With the typical parameters no code raises the flag with 600 ohm
+       (0.122 V steady at code 31), so the 600 ohm search after the hold ends in FAIL as it
+       does from rest (esr600_after_code0_hold).
    * - R10
      - The supply table counted the quarter-scale replicas as 80 uA instead of 133 uA.
      - low

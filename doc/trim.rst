@@ -92,9 +92,10 @@ every case also passed with the long settle count cut to 1000. At 700 the flag h
 risen at code 31 in the 300 ohm searches, which reported FAIL, and the 150 ohm search went one
 code too low, so 5000 leaves a factor of five.
 
-The results below are from ``signoff sim signoff/luano.toml logic --corner tt`` (21.6 s of
-CPU time), with model/params_tt.txt as committed, which holds provisional typical estimates
-until ``make model-params`` writes it from the block runs. Each expected value is CODE, DONE,
+The results below are from ``signoff sim signoff/luano.toml logic --corner tt`` (31.8 s of
+CPU time), with model/params_tt.txt as committed, which ``make model-params`` wrote from the
+model bench's block runs and the flag bench at tt (flag thresholds 170.8 mV rising and
+141.0 mV falling). Each expected value is CODE, DONE,
 FAIL and the cycles from START to DONE.
 
 .. list-table::
@@ -114,8 +115,8 @@ FAIL and the cycles from START to DONE.
      - 14, 1, 0, 100,040
      - pass
    * - esr600_margin0
-     - 600 ohm, MARGIN 0 (lowest sustaining code 21, steady amplitude 0.128 V at code 31
-       against a rising threshold of 0.165 V)
+     - 600 ohm, MARGIN 0 (lowest sustaining code 20, steady amplitude 0.122 V at code 31
+       against a rising threshold of 0.171 V)
      - 31, 1, 1, 5,002
      - pass
    * - esr300_margin31_saturates
@@ -136,8 +137,8 @@ FAIL and the cycles from START to DONE.
      - pass
    * - settle_last_cycle
      - 150 ohm from the floor, SETTLE equal to the cycles the flag takes to rise at code 31
-       (695)
-     - 4, 1, 0, 20,213
+       (688)
+     - 5, 1, 0, 19,320
      - pass
    * - reset_mid_search
      - RST_N low during the third read's settle time, 300 ohm
