@@ -13,21 +13,23 @@ SHOWN = {(64, 20), (65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (
          (69, 20), (69, 44), (70, 20), (93, 44), (94, 20)}
 
 
-def draw(cell, width=900):
-    gds = ROOT / "build" / "layout" / f"{cell}.gds"
-    png = ROOT / "doc" / f"layout_{cell}.png"
+def save_png(gds, png, shown, width):
     if not gds.exists():
-        sys.exit(f"png: {gds} is missing; run make layout first")
+        sys.exit(f"png: {gds} is missing; build it first")
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(LYP))
     for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
+        layer.visible = (layer.source_layer, layer.source_datatype) in shown
     view.max_hier()
     view.zoom_fit()
     box = view.box()
     view.save_image(str(png), width, int(width * box.height() / box.width()))
     print(f"wrote {png}")
+
+
+def draw(cell, width=900):
+    save_png(ROOT / "build" / "layout" / f"{cell}.gds", ROOT / "doc" / f"layout_{cell}.png", SHOWN, width)
 
 
 if __name__ == "__main__":
