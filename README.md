@@ -20,9 +20,10 @@ describing-function bench, not by waiting out start-up.
 ```
 
 The mirror and the DAC are drawn from the kit's Magic device generators (doc/layout.rst),
-and every row of the oscillator simulates their extracted netlists. The drive-margin search
-(trim) and the real-number model are not built yet; signoff/pending lists them with every
-other open item.
+and every row of the oscillator simulates their extracted netlists. The tester's drive-margin
+search (rtl/trim.sv, doc/trim.rst) is synthesisable SystemVerilog, checked around a
+real-number model of the oscillator (model/, doc/model.rst) and taken through the kit's stock
+OpenROAD flow (flow/, doc/flow.rst). doc/datasheet.rst is the datasheet.
 
 ## Results
 
@@ -74,10 +75,11 @@ yet and stand on signoff/pending. The crossings of the specification's ranges th
 corner covers are in doc/crossings.rst.
 
 ## Set-up
-## Set-up
 
 The project needs `signoff`, the project's sign-off command, ngspice and Magic with the
-sky130A PDK under `$PDK_ROOT`, and KLayout's Python module for the layout picture. Only a run
+sky130A PDK under `$PDK_ROOT`, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts
+under `$FLOW_HOME`, and KLayout's Python module for the layout pictures. `make curves` also
+needs matplotlib. Only a run
 whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on signoff/pending.
 
@@ -87,6 +89,11 @@ make layout     # build/layout/*.gds from layout/*.tcl, and their extracted netl
 make png        # doc/layout_*.png from the built layout ($PYTHON_EXE needs the klayout module)
 make test       # the bench tests, the layout, then signoff run on every configuration, then signoff/pending
 make crossings  # each block's shortest bench at the crossings of doc/crossings.rst (outside CI)
+make long       # the df amplitude against a long run of the whole oscillator, at tt (outside CI)
+make curves     # the datasheet's curves, doc/curve_*.png, from the last whole run and two runs at tt
+make model-params  # model/params_tt.txt, the model's typical parameters that the logic bench reads
+make model-unseen  # a crystal that the model was never run on, through the model and the transistors
+make flow_png   # doc/layout_trim.png from the last flow run
 ```
 
 ## Layout of the repository
@@ -96,8 +103,12 @@ make crossings  # each block's shortest bench at the crossings of doc/crossings.
 | cells/ | one hand-written SPICE subcircuit for each leaf cell: lvmirror, dac, amp, peakdet, comparator, squarer |
 | top/ | luano_core.spice, the level that joins the cells and holds the wire loads between them |
 | layout/ | lvmirror.tcl and dac.tcl, the Magic scripts that draw the mirror and the DAC; merge_fingers.py, which merges the parallel fingers of their extracted netlists; png.py, which draws their pictures |
-| benches/ | ngspice decks, one for each row group |
+| benches/ | ngspice decks, one for each row group, and the command benches of the model and the logic |
+| rtl/ | trim.sv, the drive-margin search |
+| model/ | the real-number model, its parameter fit and its typical parameter file |
+| flow/ | the OpenROAD flow's configuration, constraints and timing script for trim |
+| long/ | the configuration of the runs kept out of CI (the long oscillator run, the mirror's output curve) |
 | signoff/ | the locked limits, the configurations of the whole oscillator, the mirror and the DAC, and the open list |
 | crossings/ | the configuration that adds the crossings of the specification's ranges to the locked corners |
 | tests/ | known-answer cases for the benches' measurements, run on stand-in cells, and the planted faults |
-| doc/ | the design review table, the design notes, the layout, the crossings and the layout pictures |
+| doc/ | the datasheet and its curves, the design review table, the design notes, the references of the layout, the model, the trim logic and its flow, the crossings, and the layout pictures |
