@@ -130,6 +130,21 @@ resistor's drop at a current copied from VBN, so it moves with the resistors' co
 follower's loss moves with the transistors'. Both are inside their rows, and the detector's
 mismatch at these crossings is not run (see signoff/pending).
 
+Model agreement at the crossings
+--------------------------------
+
+The model bench, which fits the model to block runs of its own corner, was run at three
+crossings (``signoff sim crossings/crossings.toml model --corner CROSSING --samples 0``). The
+model and the transistors gave the same lowest sustaining code for every crystal:
+
+================ ========== ========== ========== ==========
+Crossing         code_error 150 ohm    300 ohm    600 ohm
+================ ========== ========== ========== ==========
+ff_hot_1v6       0          2          7          24
+ss_passives_low  0          1          5          16
+ff_passives_high 0          1          5          16
+================ ========== ========== ========== ==========
+
 What the crossings found
 ------------------------
 
