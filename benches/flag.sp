@@ -47,11 +47,13 @@ cok osc_ok 0 10f
 
 * at ff_cold the squarer's 0.15 um nfets make newton run to its limit of 100 iterations a
 * few times per clock edge, each time after a long step has carried the squarer into its
-* switching. devices whose terminals hold still are skipped on those iterations, and when
-* cold at high supply the run is given breakpoints 2 to 3.5 ns after each zero crossing of
-* the source, where the squarer switches, so that it steps into every edge from a short
-* step (they double the run's cost at the other corners, so they are left off there)
-.option bypass=1
+* switching. when cold at high supply the run is given breakpoints 2 to 3.5 ns after each
+* zero crossing of the source, where the squarer switches, so that it steps into every edge
+* from a short step (they double the run's cost at the other corners, so they are left off
+* there). device bypass is kept off although it saved a quarter of the run: under it source
+* stepping failed in the transient's own operating point after the checked one had passed,
+* and ngspice's fallback left xo at vdd
+.option bypass=0
 vedges edges 0 pulse(0 1 2n 0.5n 0.5n 0.5n 1)
 redges edges 0 1k
 
