@@ -8,18 +8,18 @@ xm3 tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4
 
 * input pair
 * lvt with body on source because the inputs sit near 0.5 V
-xm4 left PEAK tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 1 uA, wide for matching
-xm5 right REF tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 1 uA, wide for matching
+xm4 left PEAK tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 160 um2: lvt matches at 10.9 mV um, so 10/1 um gave 4.7 mV sigma
+xm5 right REF tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ same as xm4
 
 * load with positive feedback
-xm6 left left VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vgs keeps the pair out of triode
-xm7 right right VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vgs keeps the pair out of triode
-xm8 left right VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=2 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 1.1x the diode sets the hysteresis
-xm9 right left VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=2 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 1.1x the diode sets the hysteresis
+xm6 left left VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low vgs keeps the pair out of triode, 32 um2 for matching
+xm7 right right VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as xm6
+xm8 left right VSS VSS sky130_fd_pr__nfet_01v8 w=16.8 l=2 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 $ 1.05x the diode sets the hysteresis
+xm9 right left VSS VSS sky130_fd_pr__nfet_01v8 w=16.8 l=2 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 $ 1.05x the diode sets the hysteresis
 
 * single-ended output
-xm10 stage left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the diode current
-xm11 mirror right VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the diode current
+xm10 stage left VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the diode current
+xm11 mirror right VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the diode current
 xm12 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up mirror
 xm13 stage mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up mirror
 
