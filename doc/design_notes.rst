@@ -147,6 +147,68 @@ output buffer was resized so that it stays low at low supply.
 fell below 0.1 uA. The replica and the first two stages are on low-threshold devices, at
 L of at least 0.35 um, the shortest that the lvt PMOS model bins.
 
+**The flag thresholds spread too far over mismatch.** Over 30 mismatch samples at ss_hot the
+flag bench read the rise at 155.5 to 198.0 mV (sigma 10.4 mV) where it switched on the ramp,
+and in two samples OSC_OK did not rise before the 200 mV hold. The shares were found from DC
+operating points of the same 30 samples with XI at rest: REF - PEAK, plus the comparator's trip
+points on a slow ramp of its input, with the mismatch of one group of devices at a time. The
+kit uses a device's mult only to scale its mismatch, so mult = 1e12 switches it off. One
+millivolt at the comparator's input is about 1.4 to 1.65 mV of amplitude at ss_hot.
+
+=================================================  ==============  ==============
+Group (30 DC samples, ss_hot)                      sigma before    sigma after
+=================================================  ==============  ==============
+comparator input pair (lvt, 10/1 um, now 80/2 um)  4.7 mV          1.0 mV
+chain current mirror xm5, xm6 (2/2 um, now 16/16)  3.6 mV          0.75 mV
+replica follower (3.2/0.5 um, now four units)      2.3 mV          1.7 mV
+followers xm11, xm12 (unchanged)                   1.65 mV         2.0 mV
+comparator loads (4/2 um, now 16/2 um)             1.6 mV          0.85 mV
+VBN from the DAC and mirror                        1.4 mV          1.55 mV
+each sink stack, xr1                               0.5 mV or less  0.5 mV or less
+all devices                                        7.1 mV          3.5 mV
+=================================================  ==============  ==============
+
+The lvt PMOS mismatch coefficient is 10.9 mV um against 5.9 mV um for the standard PMOS, so
+the pair is 160 um2 per side. The mirror that copies the chain current into xr1 is 256 um2 per
+side on lvt devices, the comparator loads and their output copies are four times wider, and
+the replica is four units of 3.2/0.5 um, each on its own copy of the hold stack, which keeps
+its 2.5 times the followers' current density. Each figure rests on 30 samples, so it is good
+to about 15% (the followers and VBN read higher after the change for that reason). The
+followers were left alone, because their gate capacitance divides the swing with the 0.25 pF
+coupling capacitor: two units at L = 1 um took the gate's share of XI from 0.90 to 0.86 and
+the load on XI from 28 to 40 fF (AC run of the detector alone, ss_hot).
+
+**REF rose with the amplitude.** With the devices above resized, the flag bench moved the rise
+at ss_hot from 183.7 to 173.3 mV, far more than the DC offsets predicted, and most of the move
+came from the replica's fourfold current. The node bias had no AC ground: the diodes xm7 to
+xm10 reach VSS through the 330 kohm xr2, so xr3 carried about a third of the gate's swing onto
+bias and, through the chain's current source, onto top (125 mV peak to peak at 200 mV of
+amplitude, ss_hot). The replica follower rectified it, and REF rose by 12 mV between the
+100 mV and 200 mV holds, by an amount that followed the replica's current and the corners of
+the resistors and capacitors. A 1 pF capacitor on bias leaves 6 mV peak to peak and holds REF
+within 1 mV. Every threshold then fell by 20 to 28 mV, the gain from amplitude to PEAK - REF
+went from 0.57 to 0.70 at ss_hot, and the spread of the thresholds over the corners and
+crossings narrowed by 15 mV.
+
+**The offset followed the process.** The drop across xr1 carried two process terms. The
+0.35 um poly body reads 7% higher at ff than at ss, because the poly CD moves its width, and
+the four 2/4 um chain sinks against the 3.1/4 um VBN diode gave 7% more current at ff. The
+standard-threshold PMOS mirror also needed 1.3 V of VSG at ss and -40 C, which left the sink
+stack 0.3 V. xr1 is now 1.41 um wide (1.6% between ss and ff), the chain stack is seven copies
+of the VBN diode's own 3.1/4 um (1.24 to 1.34 uA over the corners and crossings, and lowest
+when hot, which lowers the hot thresholds), and the mirror is on lvt devices. The
+cross-coupled loads went from 1.1 to 1.05 times the diodes, which brings the rise and fall
+closer together: the comparator alone now trips 5.2 to 6.8 mV apart at its input over the
+corners (6.8 to 9.2 mV before), and 4.6 mV apart in the closest of the 30 samples at ss_hot.
+xr1's length (371 um, 110 mV at tt) then sets the window, balanced between the fall at
+ss_passives_low and the rise over mismatch at ss_hot.
+
+With these changes the flag bench over the same 30 mismatch samples at ss_hot reads the rise
+at 161.8 to 184.6 mV (sigma 4.8 mV) and the fall at 128.2 to 155.6 mV (sigma 5.6 mV), every
+sample with both figures and XI's DC within 1.8 mV of XO's (signoff sim, 72 CPU-minutes). The
+DC samples had put the three highest rises (samples 10, 13 and 19) within 0.6 mV of each other
+at the comparator's input, and the bench read them at 183.7 to 184.6 mV.
+
 Layout
 ------
 
@@ -284,13 +346,25 @@ has carried the squarer into its switching, and ngspice runs every failed solve 
 of 100 iterations before it cuts the step. The squarer alone takes 140,000 iterations over
 10 us at ff_cold against 25,000 at tt, and 26,000 with 0.18 um nfets. Gear integration,
 tighter or looser tolerances, gmin, itl4, KLU and a shorter maximum step did not help. The
-bench now bypasses devices whose terminals hold still, and when cold at high supply it sets
+bench bypassed devices whose terminals hold still, and when cold at high supply it sets
 breakpoints 2 to 3.5 ns after each zero crossing of the source, where the squarer switches,
 so that every edge is entered from a short step. The flag bench at ff_cold went from 587 s
 to 169 s of CPU (signoff sim, that corner alone). The breakpoints double the cost at tt, so
 they are off at the other corners; the df bench uses them 1 to 2.5 ns after its crossings.
 The osc bench uses neither, because bypass moved its growth at ff_cold from 7.04 to 7.71%,
-and its free-running phase gives breakpoints nothing to align to.
+and its free-running phase gives breakpoints nothing to align to. Bypass has since been taken
+out of the flag bench as well (see below).
+
+**Bypass broke the flag bench's operating point.** In one of the 30 mismatch samples at ss_hot
+(sample 11, code 31) the flag figures were void, with XI's DC 285 mV away from XO's after the
+first hold. The operating point that the bench checks (source stepping, XI within 10 mV of XO)
+was good, but the transient computes its own, and under device bypass its source stepping
+failed. ngspice then fell back to a 10 us transient for the operating point, which started the
+run with XO at VDD and XI at 0.51 V. XI charges through Rf into its 112 pF, XO left VDD only
+after 15 us, and XI - XO was still 285 mV at the end of the hold. Neither the cells nor the
+sample are at fault: without bypass both operating points agree. With the larger detector the same fallback at ff_cold did not end
+within 20 minutes. Bypass is off, which makes the bench about a third slower (ff_cold,
+code 31, 73 s against 55 s of CPU with the first-cut detector).
 
 **XI's bias lags the flag ramps.** Between 100 and 200 mV the amplifier's DC gain is near 85,
 so XI - XO is 85 times XI's own error: it reached 170 mV on the 5 mV/us ramps and 60 mV at the
