@@ -92,10 +92,10 @@ every case also passed with the long settle count cut to 1000. At 700 the flag h
 risen at code 31 in the 300 ohm searches, which reported FAIL, and the 150 ohm search went one
 code too low, so 5000 leaves a factor of five.
 
-The results below are from ``signoff sim signoff/luano.toml logic --corner tt`` (31.8 s of
+The results below are from ``signoff sim signoff/luano.toml logic --corner tt`` (33.3 s of
 CPU time), with model/params_tt.txt as committed, which ``make model-params`` wrote from the
-model bench's block runs and the flag bench at tt (flag thresholds 170.8 mV rising and
-141.0 mV falling). Each expected value is CODE, DONE,
+model bench's block runs and the flag bench at tt (flag thresholds 156.3 mV rising and
+129.9 mV falling). Each expected value is CODE, DONE,
 FAIL and the cycles from START to DONE.
 
 .. list-table::
@@ -108,20 +108,20 @@ FAIL and the cycles from START to DONE.
      - Result
    * - esr150_margin0
      - 150 ohm, MARGIN 0 (lowest sustaining code 1)
-     - 5, 1, 0, 140,056
+     - 4, 1, 0, 145,058
      - pass
    * - esr300_margin1
      - 300 ohm, MARGIN 1 (lowest sustaining code 6)
-     - 14, 1, 0, 100,040
+     - 13, 1, 0, 105,042
      - pass
    * - esr600_margin0
      - 600 ohm, MARGIN 0 (lowest sustaining code 20, steady amplitude 0.122 V at code 31
-       against a rising threshold of 0.171 V)
+       against a rising threshold of 0.156 V)
      - 31, 1, 1, 5,002
      - pass
    * - esr300_margin31_saturates
      - 300 ohm, MARGIN 31
-     - 31, 1, 0, 100,040
+     - 31, 1, 0, 105,042
      - pass
    * - fail_at_full_scale
      - 5 kohm, which no code sustains
@@ -137,8 +137,8 @@ FAIL and the cycles from START to DONE.
      - pass
    * - settle_last_cycle
      - 150 ohm from the floor, SETTLE equal to the cycles the flag takes to rise at code 31
-       (688)
-     - 5, 1, 0, 19,320
+       (680)
+     - 4, 1, 0, 19,778
      - pass
    * - reset_mid_search
      - RST_N low during the third read's settle time, 300 ohm
@@ -150,7 +150,7 @@ FAIL and the cycles from START to DONE.
      - pass
    * - start_while_busy
      - second START pulse during the second read, 300 ohm
-     - 13, 1, 0, 100,040
+     - 12, 1, 0, 105,042
      - pass
    * - test_falls_mid_search
      - TEST low during the fourth read's settle time, 300 ohm
@@ -158,15 +158,15 @@ FAIL and the cycles from START to DONE.
      - pass
    * - load_during_search
      - LOAD with TRIM 5 during the second read, 300 ohm
-     - 13, 1, 0, 100,040
+     - 12, 1, 0, 105,042
      - pass
    * - load_while_testing
      - LOAD with TRIM 7 after DONE, TEST high
-     - 13, 1, 0
+     - 12, 1, 0
      - pass
    * - test_falls_after_done
      - TEST low for two steps' time after DONE
-     - 13, 1, 0
+     - 12, 1, 0
      - pass
    * - load_functional
      - LOAD with TRIM 9, TEST low
@@ -178,7 +178,7 @@ FAIL and the cycles from START to DONE.
      - pass
    * - esr300_after_code0_hold
      - code 0 held 50 ms with 600 ohm (envelope at 1 uV), then a 300 ohm search
-     - 13, 1, 0, 100,040
+     - 12, 1, 0, 105,042
      - pass
 
 The bench printed failures = 0. With the committed parameters no code raises the flag with
