@@ -4,7 +4,7 @@
 usage: curves.py RUN_DIR CURVES_DIR OUT_DIR
 
 RUN_DIR is the folder of a whole `signoff run signoff/luano.toml` (build/signoff/luano), whose
-spec/BENCH/CORNER/run.log files hold every printed figure; CURVES_DIR holds the logs that
+spec/BENCH/CORNER/run.log (command.log for a command bench) files hold every printed figure; CURVES_DIR holds the logs that
 `make curves` copies there (the df bench's R(A) sweep and the mirror's output curve at tt).
 """
 import re
@@ -55,7 +55,7 @@ def figure(width=5.0, height=3.2):
 def negres_against_code(run_dir, out_dir):
     fig, axes = figure()
     for corner, colour in zip(CORNERS, ["k", "tab:red", "tab:blue", "tab:green"]):
-        figures = read_log(run_dir / "spec" / "model" / corner / "run.log")
+        figures = read_log(run_dir / "spec" / "model" / corner / "command.log")
         spice = need(indexed(figures, "spice_ohm_code"), 32, f"model bench at {corner}")
         model = need(indexed(figures, "model_ohm_code"), 32, f"model at {corner}")
         axes.plot(list(spice), list(spice.values()), "-", color=colour, label=f"{corner}")
