@@ -109,26 +109,28 @@ slow and cold crossings.
      - 49.7
      - 49.6
    * - flag rise (flag), at most 200 mV
-     - 153.0
-     - 157.1
-     - 181.3
-     - 171.2
-     - 135.5
-     - 197.4
+     - 135.2
+     - 137.4
+     - 173.2
+     - 157.6
+     - 131.1
+     - 175.3
    * - flag fall (flag), at least 100 mV
-     - 125.0
-     - 128.5
-     - 151.6
-     - 138.9
-     - 108.4
-     - 171.5
+     - 110.1
+     - 112.3
+     - 146.5
+     - 128.8
+     - 106.1
+     - 152.4
 
-The narrowest margins are the flag thresholds with the passives set against the
-transistors: the rise reaches 197.4 mV with fast transistors and high resistance, and the
-fall 108.4 mV with slow transistors and low resistance. The detector's offset is a poly
-resistor's drop at a current copied from VBN, so it moves with the resistors' corner while the
-follower's loss moves with the transistors'. Both are inside their rows, and the detector's
-mismatch at these crossings is not run (see signoff/pending).
+The flag rows above are from the detector as repaired for mismatch (see the design notes),
+run again at each crossing with the same command. Before the repair the rise reached 197.4 mV
+with fast transistors and high resistance and the fall 108.4 mV with slow transistors and low
+resistance. The wider offset resistor and the chain current from copies of the VBN diode took
+most of the resistor and process terms out of the offset, and the AC ground on the followers'
+bias took out the rise of REF with amplitude, so the spread over the crossings fell from 62 to
+44 mV on the rise. The fall is now lowest with low resistance (106.1 mV), and the detector's
+mismatch at the crossings is not run (see signoff/pending).
 
 Model agreement at the crossings
 --------------------------------

@@ -154,9 +154,10 @@ for the plan is kept as a row of the project's own configuration.
        flag_threshold_fall (at least 100 mV) are void unless the flag is low at 100 mV and
        high at 200 mV. Clean-clone run with the drawn mirror and DAC: rise 153.4 to 183.7 mV,
        fall 129.4 to 148.2 mV over the four corners. Over 30 mismatch samples at tt (first cut,
-       flag bench, while working) the rise spans 148 to 191 mV. At ss_hot (while working) two
-       of 30 samples do not rise below 200 mV, which stays on the open list as
-       detector_mismatch.
+       flag bench, while working) the rise spans 148 to 191 mV. At ss_hot two of 30 samples
+       did not rise below 200 mV; after the detector and comparator were resized (see the
+       design notes) the 30 samples at ss_hot read the rise at 161.8 to 184.6 mV and the fall
+       at 128.2 to 155.6 mV (flag bench, signoff sim).
 
 Review of the first transistor-level cut
 ----------------------------------------

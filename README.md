@@ -27,37 +27,53 @@ OpenROAD flow (flow/, doc/flow.rst). doc/datasheet.rst is the datasheet.
 
 ## Results
 
-Every figure is from the clean-clone run of `bash .ci/run` (`signoff run` on each configuration
-at the locked corners: tt (1.8 V, 27 C), ss_hot (1.6 V, 85 C), ss_cold (1.6 V, -40 C) and
-ff_cold (1.98 V, -40 C)). The mirror and the DAC are simulated from their extracted layouts
-(with the parallel fingers merged, doc/layout.rst), the amplifier, detector and squarer from
-their schematics. The worst corner is given, and the bench that made each figure is named.
+Every figure is from the clean-clone run of `bash .ci/run` at commit e8f5ee5 (`signoff run` on
+each configuration at the locked corners: tt (1.8 V, 27 C), ss_hot (1.6 V, 85 C), ss_cold
+(1.6 V, -40 C) and ff_cold (1.98 V, -40 C)), which ended in SIGNOFF PASS for every
+configuration. The source column says what was simulated: extracted means the mirror and the
+DAC from their extracted layouts (with the parallel fingers merged, doc/layout.rst) and the
+amplifier, detector and squarer from their schematics; model means the real-number model; RTL
+and routed mean the trim logic before and after the OpenROAD flow. The worst corner is given,
+and the bench that made each figure is named.
 
-| Row | Limit | Figure | Worst at | Bench |
-|---|---|---|---|---|
-| negative resistance, code 16 | at least 300 ohm | 484 ohm (537 at tt) | ss_hot | negres |
-| mirror gain error, codes 0 to 31, output 0.5 V to VDD - 0.35 V | at most 1% | 0.35% | ss_cold | mirror |
-| the same at ff, 85 C, 1.6 V and 1.98 V | at most 1% | 0.23% | 1.98 V | mirror |
-| DAC DNL, 30 mismatch samples | under 0.5 LSB | 0.042 LSB | tt, sample 18 | dnl |
-| DAC step at its own output | 6.387 to 6.516 uA | 6.421 to 6.450 uA | ff_cold | dnl |
-| DAC full scale at its own output | 217.8 to 222.2 uA | 219.03 to 220.01 uA | ff_cold | dnl |
-| steady amplitude at XI, code 16 | 0.3 to 1.1 V | 0.628 to 0.657 V | ss_hot | df |
-| crystal drive level | at most 100 uW | 43.5 uW | ss_cold | df |
-| duty cycle of CLK | 45 to 55% | 49.95 to 51.25% | ss_cold | df |
-| supply current, code 16, oscillating | at most 600 uA | 409 uA | tt | osc |
-| whole oscillator, typical | growth at least 1% | 10.8% | tt | osc |
-| whole oscillator, every corner | growth at least 1% | 6.8% | ff_cold | osc |
-| phase margin of the mirror's and the DAC reference's loops, codes 0, 16, 31 | at least 45 deg | 66.8 deg | ss_hot | loop |
-| start-up, codes 0, 16, 31 and the reference with the supply | at most 100 us | 9.3 us | ss_hot | startup |
-| mirror output change, 0.5 V to VDD - 0.35 V, 30 mismatch samples | at most 1% | 0.34% (0.22% at tt) | ss_cold, sample 29 | mirror |
-| XI amplitude where OSC_OK rises, codes 0, 16, 31 | at most 200 mV | 183.7 mV (153.4 to 183.7) | ss_hot | flag |
-| XI amplitude where OSC_OK falls, codes 0, 16, 31 | at least 100 mV | 129.4 mV (129.4 to 148.2) | ff_cold | flag |
-| negative resistance, slow and cold (stretch) | 600 ohm | 602 ohm, met | ss_cold | negres |
-| model agreement, trim logic, logic flow | | not built | | |
+| Row | Limit | Figure | Worst at | Source | Bench |
+|---|---|---|---|---|---|
+| negative resistance, code 16 | at least 300 ohm | 484.1 ohm (536.5 at tt) | ss_hot | extracted | negres |
+| mirror gain error, codes 0 to 31, output 0.5 V to VDD - 0.35 V | at most 1% | 0.35% | ss_cold | extracted | mirror |
+| the same at ff, 85 C, 1.6 V and 1.98 V | at most 1% | 0.23% | 1.98 V | extracted | mirror |
+| DAC DNL, 30 mismatch samples | under 0.5 LSB | 0.042 LSB | tt, sample 18 | extracted | dnl |
+| DAC step at its own output | 6.387 to 6.516 uA | 6.421 to 6.450 uA | ff_cold | extracted | dnl |
+| DAC full scale at its own output | 217.8 to 222.2 uA | 219.03 to 220.01 uA | ff_cold | extracted | dnl |
+| steady amplitude at XI, code 16 | 0.3 to 1.1 V | 0.627 to 0.656 V | ss_hot | extracted | df |
+| crystal drive level | at most 100 uW | 43.3 uW | ss_cold | extracted | df |
+| duty cycle of CLK | 45 to 55% | 50.16 to 51.17% | ss_cold | extracted | df |
+| supply current, code 16, oscillating | at most 600 uA | 409.5 uA | tt | extracted | osc |
+| whole oscillator, typical | growth at least 1% | 10.8% | tt | extracted | osc |
+| whole oscillator, every corner | growth at least 1% | 6.9% | ff_cold | extracted | osc |
+| phase margin of the mirror's and the DAC reference's loops, codes 0, 16, 31 | at least 45 deg | 66.8 deg | ss_hot | extracted | loop |
+| start-up, codes 0, 16, 31 and the reference with the supply | at most 100 us | 9.3 us | ss_hot | extracted | startup |
+| mirror output change, 0.5 V to VDD - 0.35 V, 30 mismatch samples | at most 1% | 0.34% (0.22% at tt) | ss_cold, sample 29 | extracted | mirror |
+| XI amplitude where OSC_OK rises, codes 0, 16, 31 | at most 200 mV | 176.8 mV (135.2 to 176.8) | ss_hot | extracted | flag |
+| XI amplitude where OSC_OK falls, codes 0, 16, 31 | at least 100 mV | 114.2 mV (114.2 to 144.5) | ff_cold | extracted | flag |
+| model against transistors, lowest sustaining code at 150, 300 and 600 ohm | within 1 code | 0 codes at every corner | every corner | model, extracted | model |
+| failed cases of the search's self-checking bench | 0 | 0 of 18 | no corner | RTL, model | logic |
+| outputs unknown after reset (Icarus) | 0 | 0 | no corner | RTL | logic |
+| setup slack, slow and fast Liberty corners, 5% derate, 20 ns TCLK | at least 0 | 4.40 ns | slow | routed | flow |
+| hold slack, the same | at least 0 | 0.115 ns | fast | routed | flow |
+| routing, antenna and electrical violations | 0 | 0 | no corner | routed | flow |
+| negative resistance, slow and cold (stretch) | 600 ohm | 601.9 ohm, met | ss_cold | extracted | negres |
+
+The three planted faults of this configuration are caught: the amplifier's width typed 6 um
+for 60 um and its feedback resistor drawn 5 um long for 500 um each take negres_mid below
+300 ohm (170.4 and 258.3 ohm at worst), and the margin added without saturation fails one case
+of the logic bench. The layout fault of the DAC (a missing via) is caught by its LVS.
 
 The mirror's gain error over 30 mismatch samples, which the specification does not bound and
-which the tester's trim absorbs, spreads from 0.06 to 2.19% at tt (sigma 0.53%) and from 0.15
-to 2.74% at ss_cold (sigma 0.66%), almost all of it from the pair M1, M2.
+which the tester's trim absorbs, spreads from 0.06 to 2.19% at tt (sigma 0.54%) and from 0.15
+to 2.74% at ss_cold (sigma 0.67%), almost all of it from the pair M1, M2 (mirror bench, the same
+run's samples). Over 30 mismatch samples at ss_hot the flag rises at 161.8 to 184.6 mV and falls
+at 128.2 to 155.6 mV (`signoff sim signoff/luano.toml flag --corner ss_hot --samples 30`,
+outside CI, doc/design_notes.rst).
 
 The drawn cells pass their own configurations (`signoff run signoff/lvmirror.toml` and
 `signoff/dac.toml`: no DRC error, LVS matched, each with its row on the extracted netlist):
@@ -68,11 +84,17 @@ The drawn cells pass their own configurations (`signoff run signoff/lvmirror.tom
 | DAC alone, step, IIN held at VDD - 0.15 V | 6.387 to 6.516 uA | 6.4345 to 6.4380 uA | ss_cold | dac |
 | DAC alone, full scale | 217.8 to 222.2 uA | 219.49 to 219.61 uA | ss_cold | dac |
 
-The clean-clone run took 5 minutes 40 seconds on 8 cores and 24 CPU-minutes in all. The
-mirror bench (66 runs with its mismatch samples) and the flag bench (165 s at ff_cold, its
-longest leg) take most of it. The rows of the model, the trim logic and its flow have no bench
-yet and stand on signoff/pending. The crossings of the specification's ranges that no locked
-corner covers are in doc/crossings.rst.
+The clean-clone run took 10 minutes 40 seconds on 8 cores and 38.2 CPU-minutes in all (user
+and system time of `bash .ci/run`, with two other simulations running on the machine). Summed
+run times of the models configuration's benches, from the run folders' file times of the same
+commit's release run (each run is one single-threaded process, so this is wall time per run on
+the loaded machine and reads above its CPU time): mirror 17.1 min over 66 runs, flag 12.9 (294 s
+at ff_cold, its longest leg), osc 5.4, df 4.6, flow 4.2 (251 s), startup 1.8, dnl 1.8 over 34
+runs, model 1.6, logic 1.0, loop 0.3 and negres 0.1 minutes.
+
+The crossings of the specification's ranges that no locked corner covers are in
+doc/crossings.rst, and `make long` compares the df amplitude with a long run of the whole
+oscillator (0.6340 against 0.6378 V at tt, doc/design_review.rst, F7).
 
 ## Set-up
 
