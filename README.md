@@ -85,12 +85,15 @@ The drawn cells pass their own configurations (`signoff run signoff/lvmirror.tom
 | DAC alone, full scale | 217.8 to 222.2 uA | 219.49 to 219.61 uA | ss_cold | dac |
 
 The clean-clone run took 10 minutes 40 seconds on 8 cores and 38.2 CPU-minutes in all (user
-and system time of `bash .ci/run`, with two other simulations running on the machine). Summed
-run times of the models configuration's benches, from the run folders' file times of the same
-commit's release run (each run is one single-threaded process, so this is wall time per run on
-the loaded machine and reads above its CPU time): mirror 17.1 min over 66 runs, flag 12.9 (294 s
-at ff_cold, its longest leg), osc 5.4, df 4.6, flow 4.2 (251 s), startup 1.8, dnl 1.8 over 34
-runs, model 1.6, logic 1.0, loop 0.3 and negres 0.1 minutes.
+and system time of `bash .ci/run`, with two other simulations running on the machine). A
+second clean-clone run at commit 8c447cb, which adds only these documents, the curves and a
+line of signoff/pending, passed in 11 minutes 59 seconds and 43.4 CPU-minutes, with three
+other simulations running. Summed
+run times of the models configuration's benches, from the run folders' file times of the
+release run at 8c447cb (each run is one single-threaded process, except the flow's up to four,
+so this is wall time per run on the loaded machine): mirror 13.3 min over 66 runs, flag 12.7
+(295 s at ff_cold, its longest leg), osc 4.2, df 3.7, flow 2.4 (146 s of CPU in a lone run),
+dnl 1.7 over 34 runs, startup 1.4, model 1.1, logic 0.8, negres 0.13 and loop 0.19 minutes.
 
 The crossings of the specification's ranges that no locked corner covers are in
 doc/crossings.rst, and `make long` compares the df amplitude with a long run of the whole
