@@ -18,7 +18,11 @@ rc3 c3 code3 1k
 rc4 c4 code4 1k
 
 * RGATE joined to IREF by a wire, as in the core
-xdac vdd 0 iref iref vbn iin code0 code1 code2 code3 code4 dac
+* enable high through 1k
+ven enable 0 {vdd}
+ren enable en 1k
+
+xdac vdd 0 iref iref vbn iin code0 code1 code2 code3 code4 en dac
 vsense hold iin 0
 vhold hold 0 {vdd - 0.15}
 

@@ -18,7 +18,11 @@ rc2 c2 code2 1k
 rc3 c3 code3 1k
 rc4 c4 code4 1k
 
-xcore vdd 0 iref xi xo clk osc_ok code0 code1 code2 code3 code4 luano_core
+* enable high through 1k
+ven enable 0 {vdd}
+ren enable en 1k
+
+xcore vdd 0 iref xi xo clk osc_ok code0 code1 code2 code3 code4 en luano_core
 
 * the sine reaches xi from 10 ohm through 100 pf, so xi's dc is the core's own: the
 * feedback resistor holds it at xo's. once the amplitude steps in, xi - xo rings down from

@@ -17,7 +17,11 @@ rc2 c2 code2 1k
 rc3 c3 code3 1k
 rc4 c4 code4 1k
 
-xcore vdd 0 iref xi xo clk osc_ok code0 code1 code2 code3 code4 luano_core
+* enable high through 1k
+ven enable 0 {vdd}
+ren enable en 1k
+
+xcore vdd 0 iref xi xo clk osc_ok code0 code1 code2 code3 code4 en luano_core
 
 * the network of the negres bench: motional arm removed, c0 and the loads kept, so the
 * crystal's resonance does not fold the loop's gain into the noise

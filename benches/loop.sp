@@ -15,8 +15,12 @@ rc2 c2 code2 1k
 rc3 c3 code3 1k
 rc4 c4 code4 1k
 
-xdac vdd 0 reference_drive reference_line vbn iin code0 code1 code2 code3 code4 dac
-xmirror vdd 0 iin xo vbn gate_drive gate_line bias_drive bias_line cgate_drive cgate_line lvmirror
+* enable high through 1k
+ven enable 0 {vdd}
+ren enable en 1k
+
+xdac vdd 0 reference_drive reference_line vbn iin code0 code1 code2 code3 code4 en dac
+xmirror vdd 0 iin xo vbn gate_drive gate_line bias_drive bias_line cgate_drive cgate_line en lvmirror
 xamp xi xo 0 amp
 cxi xi 0 12p
 cxo xo 0 12p

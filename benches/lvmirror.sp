@@ -13,7 +13,11 @@ rsource feed 0 50meg
 csource feed 0 0.5p
 vsense iin feed 0
 
-xmirror vdd 0 iin out vbn gl gl vb vb vc vc lvmirror
+* enable high through 1k
+ven enable 0 {vdd}
+ren enable en 1k
+
+xmirror vdd 0 iin out vbn gl gl vb vb vc vc en lvmirror
 vout out 0 0.5
 
 .save i(vout) i(vsense) v(iin) v(gl) v(vc)

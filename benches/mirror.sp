@@ -17,9 +17,13 @@ rc2 c2 code2 1k
 rc3 c3 code3 1k
 rc4 c4 code4 1k
 
-xdac vdd 0 iref iref vbn iin_dac code0 code1 code2 code3 code4 dac
+* enable high through 1k
+ven enable 0 {vdd}
+ren enable en 1k
+
+xdac vdd 0 iref iref vbn iin_dac code0 code1 code2 code3 code4 en dac
 vsense iin iin_dac 0
-xmirror vdd 0 iin out vbn gl gl vb vb vc vc lvmirror
+xmirror vdd 0 iin out vbn gl gl vb vb vc vc en lvmirror
 vout out 0 0.5
 
 * saturation voltages from copies of m1, m2, m3 and the sinks at their bias

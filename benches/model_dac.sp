@@ -18,8 +18,12 @@ rc2 c2 code2 1k
 rc3 c3 code3 1k
 rc4 c4 code4 1k
 
-xdac vdd 0 iref iref vbn iin code0 code1 code2 code3 code4 dac
-xmirror vdd 0 iin out vbn gl gl vb vb vc vc lvmirror
+* enable high through 1k
+ven enable 0 {vdd}
+ren enable en 1k
+
+xdac vdd 0 iref iref vbn iin code0 code1 code2 code3 code4 en dac
+xmirror vdd 0 iin out vbn gl gl vb vb vc vc en lvmirror
 vprobe out xo 0
 xamp xi xo 0 amp
 

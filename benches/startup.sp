@@ -31,7 +31,11 @@ rc2 c2 code2 1k
 rc3 c3 code3 1k
 rc4 c4 code4 1k
 
-xcore vdd_ramp 0 iref xi xo clk osc_ok code0 code1 code2 code3 code4 luano_core
+* enable with the ramped supply through 1k
+ben enable 0 v = v(vdd_ramp)
+ren enable en 1k
+
+xcore vdd_ramp 0 iref xi xo clk osc_ok code0 code1 code2 code3 code4 en luano_core
 
 * load capacitors with pins and c0; the motional arm is left out so that xi and xo settle
 * to their bias instead of starting to oscillate

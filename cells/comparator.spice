@@ -1,5 +1,5 @@
 * comparator: pmos pair with cross-coupled load for hysteresis
-.subckt comparator VDD VSS PEAK REF VBN OSC_OK
+.subckt comparator VDD VSS PEAK REF VBN OSC_OK EN
 
 * tail bias
 xm1 pbias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.62 l=4 nf=1 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ 2 uA copy
@@ -37,5 +37,12 @@ xm18 drive stage VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 xm19 drive stage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long l limits crowbar on a slow edge
 xm20 OSC_OK drive VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outleaks the pfet at low supply
 xm21 OSC_OK drive VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ longer l for less leakage at low supply
+
+* power-down
+* stage held low puts drive high and OSC_OK low whatever the pair does
+xenable_p enable_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenable_n enable_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_stage stage enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outpulls the 1 uA pull-up mirror
+xoff_pbias pbias EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail off
 
 .ends

@@ -1,5 +1,5 @@
 * saturation-region low-voltage cascode mirror with dynamic biasing, pmos form
-.subckt lvmirror VDD VSS IIN IOUT VBN LGA LGB LVA LVB LCA LCB
+.subckt lvmirror VDD VSS IIN IOUT VBN LGA LGB LVA LVB LCA LCB EN
 
 * mirror pair
 xm1 IIN LGB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=2 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9 $ vdsat 0.14 v at 230 ua ss_cold
@@ -67,4 +67,10 @@ xmsw5 b det st5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.121
 xmst5 st5 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same on m5, so m5 and m6 stay equal
 xdet det nr VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a copy of xmr, far stronger than the pull-up once nr conducts
 xpull det b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ m5/256, about 10 na up on det
+* power-down
+* with EN low the gate line, the cascode gate and the m5 diode are pulled to VDD, so every
+* pmos of the mirror and its generator sits at vsg = 0; the dac sinks nothing meanwhile
+xoff_gate LGB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard vt, so it leaks nothing onto the gate line while on
+xoff_cascode LCB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+xoff_diode b EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
 .ends

@@ -1,5 +1,5 @@
 * peakdet: ac-coupled peak follower and its offset replica
-.subckt peakdet VDD VSS XI VBN PEAK REF
+.subckt peakdet VDD VSS XI VBN PEAK REF EN
 
 * chain current
 * seven copies of the vbn diode's own 3.1/4 um in series, 1.24 to 1.34 uA over corners; a stack
@@ -74,5 +74,16 @@ xm23d replica3d VBN replica4d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1
 xm24d replica4d VBN replica5d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same stack as the hold
 xm25d replica5d VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same stack as the hold
 xc3 REF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against comparator kickback
+
+* power-down
+* with VBN off PEAK and REF would keep their charge and raise OSC_OK for microseconds after
+* EN rises, so both are discharged, and the chain's top is pulled down so that the followers
+* and the replica are off
+xenable_p enable_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenable_n enable_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_pbias pbias EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stops xm5 and xm6
+xoff_top top enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_peak PEAK enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2.9 pF in well under 1 us; its leak is far under the 0.17 uA hold sink
+xoff_ref REF enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends

@@ -1,5 +1,5 @@
-* squarer: ac-coupled self-biased inverter chain, XI sine to CLK
-.subckt squarer VDD VSS XI CLK
+* squarer: ac-coupled self-biased inverter chain, XI sine to CLK, with a glitch-free enable
+.subckt squarer VDD VSS XI CLK EN
 
 * coupling
 xc1 XI in sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.40 pF, 0.45 pF at cap high, keeps XI load under 0.5 pF
@@ -13,21 +13,77 @@ xr4 r3 in VSS sky130_fd_pr__res_high_po_0p35 l=250 $ same
 * trip point replica
 * lvt keeps about 2 uA at the trip point at ss -40 C, where standard devices of this length drop below 0.1 uA.
 xmpr bias bias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn for vm near vdd/2, l=2 for matching
-xmnr bias bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long and narrow, about 6 uA crowbar at tt
+xmnr bias bias foot_replica VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long and narrow, about 6 uA crowbar at tt
+xfoot_replica foot_replica run VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 mV at the trip point, matched by xfoot1
+xoff_bias bias run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ power-down; its twin sits on n1
 
 * first stage
-* xmp1 and xmn1 must stay identical to the replica and be placed next to it, because any vm offset between them moves the duty.
+* xmp1, xmn1, xfoot1 and xoff_n1 must stay identical to the replica and be placed next to it,
+* because any vm offset between them moves the duty.
 xmp1 n1 in VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of xmpr
-xmn1 n1 in VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of xmnr
+xmn1 n1 in foot1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of xmnr
+xfoot1 foot1 run VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xfoot_replica
+xoff_n1 n1 run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds n1 high, so n3 is high and CLK low, while the chain is off
 
 * second stage
 xmp2 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same ratio as stage 1 so it trips near the same level
 xmn2 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, light load on n1
 
-* output buffer
+* third stage
 xmp3 n3 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length for sharp edges
 xmn3 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos width
-xmp4 CLK n3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout two, 50 fF edges under 0.3 ns
-xmn4 CLK n3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pmos width
+
+* output gate, CLK = not n3 while the sampled enable is high
+* hold is the flip-flop's inverted output, so CLK can only start or stop on a full pulse
+xgate_ph gate_mid hold VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice xmp4's old width, two in series
+xgate_pc CLK n3 gate_mid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ n3 next to the output for the fast edge
+xgate_nc CLK n3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 fF edges under 0.3 ns
+xgate_nh CLK hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* enable flip-flop, clocked as n3 rises, which is when CLK falls
+* EN is sampled by a master latch open while n3 is low and passed on by a slave open while n3
+* is high, so the sampled enable changes only while CLK is held low by n3
+xck_p clock_b n3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xck_n clock_b n3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xckb_p clock clock_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xckb_n clock clock_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* master
+xma_tn EN clock_b master VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xma_tp EN clock master VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmb_p master_b master VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmb_n master_b master VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmf_p master_fb master_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xmf_n master_fb master_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xmk_tn master_fb clock master VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmk_tp master_fb clock_b master VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* slave, q = nor(slave, clear)
+xsl_tn master_b clock slave VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsl_tp master_b clock_b slave VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq_p1 q_mid clear VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xq_p2 enabled slave q_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xq_n1 enabled slave VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xq_n2 enabled clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh_p hold enabled VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xh_n hold enabled VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsk_tn hold clock_b slave VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper while n3 is low
+xsk_tp hold clock slave VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* clear, once EN has been low for about 0.25 us
+* with no oscillation n3 may never rise, and the flip-flop would keep the chain running; the
+* delay is over twice the 94 ns that the last full pulse can take to end after EN falls
+xdelay EN late VSS sky130_fd_pr__res_high_po_0p35 l=400 $ about 400 kohm
+xdelay_cap late VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.9 pF, inverted while late is high
+xclear_p clear late VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclear_n clear late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* the chain runs while EN or the sampled enable is high, so the last pulse is never cut
+xrun_p1 run_mid EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrun_p2 run_b enabled run_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrun_n1 run_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrun_n2 run_b enabled VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrun_ip run run_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrun_in run run_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends

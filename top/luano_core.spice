@@ -1,14 +1,14 @@
 * luano-pierce core: the leaf cells joined, with estimated wire loads between them
-.subckt luano_core VDD VSS IREF XI XO CLK OSC_OK CODE0 CODE1 CODE2 CODE3 CODE4
+.subckt luano_core VDD VSS IREF XI XO CLK OSC_OK CODE0 CODE1 CODE2 CODE3 CODE4 EN
 
 * loop-break pairs joined here, so a probe can open them without editing the cell
-xdac VDD VSS IREF IREF vbn iin CODE0 CODE1 CODE2 CODE3 CODE4 dac
-xmirror VDD VSS iin XO vbn gate_line gate_line cascode_bias cascode_bias cascode_gate cascode_gate lvmirror
+xdac VDD VSS IREF IREF vbn iin CODE0 CODE1 CODE2 CODE3 CODE4 EN dac
+xmirror VDD VSS iin XO vbn gate_line gate_line cascode_bias cascode_bias cascode_gate cascode_gate EN lvmirror
 
 xamp XI XO VSS amp
-xpeak VDD VSS XI vbn peak ref peakdet
-xcomp VDD VSS peak ref vbn OSC_OK comparator
-xsquare VDD VSS XI CLK squarer
+xpeak VDD VSS XI vbn peak ref EN peakdet
+xcomp VDD VSS peak ref vbn OSC_OK EN comparator
+xsquare VDD VSS XI CLK EN squarer
 
 * estimated wire loads
 cwire_iin iin VSS 50f

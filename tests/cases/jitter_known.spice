@@ -7,7 +7,7 @@
 * the output noise from 100 khz to 2 ghz is sqrt(4kTR) over a band cut at 15.9 ghz, 57.43 uv
 * at 27 c; referred to xi through the gain of 10 it is 5.743 uv, and over the 30.2 mv/ns
 * slew of a 0.3 v sine at 16 mhz it is 0.1904 ps
-.subckt luano_core VDD VSS IREF XI XO CLK OSC_OK CODE0 CODE1 CODE2 CODE3 CODE4
+.subckt luano_core VDD VSS IREF XI XO CLK OSC_OK CODE0 CODE1 CODE2 CODE3 CODE4 EN
 rref IREF VSS 100k noisy=0
 rbias XI VSS 1meg noisy=0
 rxo XO VSS 1meg noisy=0

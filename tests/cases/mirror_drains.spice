@@ -8,13 +8,13 @@
 * weak-inversion value is -ut ln(1 - 0.8649) = 2.003 ut, 51.77 mv at 27 c
 .param base_error=0.002 err_a=0 code_a=2 err_b=0 code_b=20 vout_at=1.2125
 .param zero_code=-9 step_size=0 step_code=99
-.subckt dac VDD VSS IREF RGATE VBN IIN CODE0 CODE1 CODE2 CODE3 CODE4
+.subckt dac VDD VSS IREF RGATE VBN IIN CODE0 CODE1 CODE2 CODE3 CODE4 EN
 rref IREF VBN 1
 xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3.1 l=4 ad=0.9 as=0.9 pd=6.78 ps=6.78
 bcode code VSS v = (v(CODE0) > 0.9) + 2*(v(CODE1) > 0.9) + 4*(v(CODE2) > 0.9) + 8*(v(CODE3) > 0.9) + 16*(v(CODE4) > 0.9)
 bsink IIN VSS i = (abs(v(code) - {zero_code}) > 0.5)*(20u + 6.4516u*(v(code) + {step_size}*(v(code) > {step_code} - 0.5)))
 .ends
-.subckt lvmirror VDD VSS IIN IOUT VBN LGA LGB LVA LVB LCA LCB
+.subckt lvmirror VDD VSS IIN IOUT VBN LGA LGB LVA LVB LCA LCB EN
 vin top IIN 0
 vtop VDD top 0.185
 bout VDD IOUT i = i(vin)*1.002

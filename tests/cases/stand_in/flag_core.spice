@@ -4,7 +4,7 @@
 * fall16 at code 16, rise31 and fall31 at code 31 (codes read from code4 and code0). the
 * feedback resistor is rfeed, and xi leaks 1 tohm to vss. the hold node has 1 gohm to vss
 * besides the droop source, so that its operating point is found by source stepping
-.subckt luano_core VDD VSS IREF XI XO CLK OSC_OK CODE0 CODE1 CODE2 CODE3 CODE4
+.subckt luano_core VDD VSS IREF XI XO CLK OSC_OK CODE0 CODE1 CODE2 CODE3 CODE4 EN
 rref IREF VSS 100k
 rtop VDD XO 10k
 rbot XO VSS 10k

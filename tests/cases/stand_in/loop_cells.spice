@@ -3,7 +3,7 @@
 * poles at 10 khz and 10 mhz; the bias and cgate loops are flat gains of bias_gain and
 * cgate_gain. the dac's reference loop from RGATE to IREF has the same form, with
 * reference_gm2 in place of gate_gm2 and its second pole set by reference_cap on 90.9 kohm
-.subckt dac VDD VSS IREF RGATE VBN IIN CODE0 CODE1 CODE2 CODE3 CODE4
+.subckt dac VDD VSS IREF RGATE VBN IIN CODE0 CODE1 CODE2 CODE3 CODE4 EN
 rr RGATE VSS 1meg
 g1 n VSS RGATE VSS 1m
 rn n VSS 1meg
@@ -15,7 +15,7 @@ rvbn VBN VSS 100k
 iin IIN VSS 100u
 .ends
 
-.subckt lvmirror VDD VSS IIN IOUT VBN LGA LGB LVA LVB LCA LCB
+.subckt lvmirror VDD VSS IIN IOUT VBN LGA LGB LVA LVB LCA LCB EN
 vin VDD IIN 0
 iout VDD IOUT 100u
 rr LGB VSS 100k

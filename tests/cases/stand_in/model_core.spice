@@ -2,7 +2,7 @@
 * xi_c and xi_g at xi, xo_c and xo_g at xo, x_c and rf between them, and a transconductance
 * of gm_base + code x gm_step from xi into xo around a bias of 100 uA at 0.6 V. iref rests
 * at iref_ohm x 10 uA; the amplifier that the sweep probes for its current is a dummy
-.subckt luano_core VDD VSS IREF XI XO CLK OSC_OK CODE0 CODE1 CODE2 CODE3 CODE4
+.subckt luano_core VDD VSS IREF XI XO CLK OSC_OK CODE0 CODE1 CODE2 CODE3 CODE4 EN
 rref IREF VSS {iref_ohm}
 bcode code VSS v = (v(CODE0) > 0.9) + 2*(v(CODE1) > 0.9) + 4*(v(CODE2) > 0.9) + 8*(v(CODE3) > 0.9) + 16*(v(CODE4) > 0.9)
 vmid mid VSS 0.6

@@ -3,7 +3,7 @@
 * 150 uA, with no other loss; clk is xi against 0.7 V + clk_offset, osc_ok is flag_level.
 * the feedback resistor is rfeed. xi leaks 1 tohm to vss and xo is clamped to the rails, so
 * that the dc stays defined when rfeed is left open
-.subckt luano_core VDD VSS IREF XI XO CLK OSC_OK CODE0 CODE1 CODE2 CODE3 CODE4
+.subckt luano_core VDD VSS IREF XI XO CLK OSC_OK CODE0 CODE1 CODE2 CODE3 CODE4 EN
 rref IREF VSS 100k
 ibias VDD XO 150u
 rf XI XO {rfeed}

@@ -2,7 +2,7 @@
 * and 1 pf, except gate_line, which follows half the supply with a time constant of tau0,
 * tau16 or tau31 at codes 0, 16 and 31 (read from code0 and code4), and cascode_gate, which
 * steps by late_step at 50 us at code late_code, after the operating point was taken
-.subckt luano_core VDD VSS IREF XI XO CLK OSC_OK CODE0 CODE1 CODE2 CODE3 CODE4
+.subckt luano_core VDD VSS IREF XI XO CLK OSC_OK CODE0 CODE1 CODE2 CODE3 CODE4 EN
 rref IREF VSS 100k
 bsel sel VSS v = (v(CODE0) > v(VDD)/2) ? 31 : ((v(CODE4) > v(VDD)/2) ? 16 : 0)
 btau tau VSS v = (v(sel) > 20) ? {tau31*1e6} : ((v(sel) > 8) ? {tau16*1e6} : {tau0*1e6})
