@@ -36,6 +36,9 @@ iprobe xi xo dc 0 ac 1
 .control
 set num_threads=1
 let vddv = @vdd[dc]
+set vddv = $&vddv
+set op_good = 1
+set op_worst_mv = 0
 foreach code 16 0 31
   let x0 = vddv*(floor($code/1) - 2*floor($code/2))
   let x1 = vddv*(floor($code/2) - 2*floor($code/4))
@@ -47,6 +50,23 @@ foreach code 16 0 31
   alter vc2 dc = $&x2
   alter vc3 dc = $&x3
   alter vc4 dc = $&x4
+
+  * ngspice falls back to a transient when every dc method fails, and the ac analysis then
+  * runs on whatever it left, so each code's point is judged by its own nodes: the
+  * reference live and xi's dc within 5 mv of xo's, which the feedback resistor alone sets
+  op
+  let dc_mv = 1000*(v(xi) - v(xo))
+  let good = (abs(dc_mv) lt 5)*(v(iref) gt 0.3)*(v(iref) lt $vddv - 0.1)
+  echo "xi_xo_dc_mv_code$code = $&dc_mv"
+  if good < 0.5
+    set op_good = 0
+  end
+  if abs(dc_mv) > $op_worst_mv
+    let worst = abs(dc_mv)
+    set op_worst_mv = $&worst
+  end
+  destroy $curplot
+
   ac lin 1 16meg 16meg
   let r = -real(v(xo) - v(xi))
   let x = imag(v(xo) - v(xi))
@@ -69,8 +89,10 @@ let c0 = 3e-12
 let rf = gm*c1*c2/((gm*c0)^2 + w^2*(c0*c1 + c0*c2 + c1*c2)^2)
 let gm_ms = gm*1e3
 
-* load capacitance that the crystal's motional arm sees, from the reactance at 16 mhz, and
-* the frequency that the bench crystal (16.5 mh, 6 ff) is pulled to by it
+* load capacitance that the crystal's motional arm sees at start-up, from the reactance at
+* 16 mhz at full small-signal gm, and the frequency that the bench crystal (16.5 mh, 6 ff) is
+* pulled to by it. in steady oscillation gm has fallen and the load is larger: the df bench
+* gives those
 let lm = 16.5e-3
 let cm = 6e-15
 let cload = -1/(w*$x_16)
@@ -80,15 +102,19 @@ let cload_pf = cload*1e12
 let clock_mhz = fpull/1e6
 let pull_ppm = 1e6*(fpull/16e6 - 1)
 let id_ua = $id16*1e6
-echo "ohm = $r_16"
-echo "ohm_code0 = $r_0"
-echo "ohm_code31 = $r_31"
-echo "reactance_ohm = $x_16"
-echo "ohm_formula = $&rf"
-echo "amp_gm_ms = $&gm_ms"
-echo "amp_id_ua = $&id_ua"
-echo "load_cap_pf = $&cload_pf"
-echo "clock_mhz = $&clock_mhz"
-echo "clock_error_ppm = $&pull_ppm"
+echo "operating_point_good = $op_good"
+echo "xi_xo_dc_worst_mv = $op_worst_mv"
+if $op_good = 1
+  echo "ohm = $r_16"
+  echo "ohm_code0 = $r_0"
+  echo "ohm_code31 = $r_31"
+  echo "reactance_ohm = $x_16"
+  echo "ohm_formula = $&rf"
+  echo "amp_gm_ms = $&gm_ms"
+  echo "amp_id_ua = $&id_ua"
+  echo "startup_load_cap_pf = $&cload_pf"
+  echo "startup_clock_mhz = $&clock_mhz"
+  echo "startup_clock_error_ppm = $&pull_ppm"
+end
 .endc
 .end

@@ -40,16 +40,27 @@ cok osc_ok 0 10f
 * motional arm starts near 0.28 v of xi amplitude
 ikick m1 m2 pwl(0 0.5m 1n 0)
 
-.save v(xi) v(xo) v(clk) v(osc_ok) i(vdd)
+.save v(xi) v(xo) v(clk) v(osc_ok) i(vdd) v(iref)
 
 .control
 set num_threads=1
 let vddv = @vdd[dc]
 let half = vddv/2
+set half = $&half
+set vddv = $&vddv
 
 * 384 cycles; the transient starts from an explicit operating point because its own
-* one left the kick current out of lm
+* one left the kick current out of lm. the point must have the reference live and xi's dc
+* within 5 mv of xo's, as the feedback resistor alone sets it; otherwise nothing is run
 op
+let dc_mv = 1000*(v(xi) - v(xo))
+let op_good = (abs(dc_mv) lt 5)*(v(iref) gt 0.3)*(v(iref) lt $vddv - 0.1)
+set op_good = $&op_good
+echo "xi_xo_dc_mv = $&dc_mv"
+echo "operating_point_good = $op_good"
+if $op_good = 0
+  quit
+end
 tran 0.5n 24u 0 1n
 
 * xi envelope from the fundamental over cycles 32 to 48 and over the last 16; a peak-to-peak
@@ -75,18 +86,22 @@ meas tran clk_rise when v(clk)=$&half rise=331
 meas tran ok_end find v(osc_ok) at=24u
 let clk_mhz = 32/clk_span/1e6
 
-* supply current over the last 32 cycles
+* supply current over the last 32 cycles, near 0.3 v of amplitude; the df bench gives it
+* at the steady amplitude
 meas tran idd avg i(vdd) from=22u to=24u
 let idd_ua = -idd*1e6
 
-* a dead clock or flag voids the growth figure. the clock's rate is a running check only,
-* because 1 ns trapezoidal steps pull it by about -840 ppm; the negres bench gives the
-* frequency from the network's reactance
+* a dead clock or flag, or an envelope that decays, voids the growth figure: the kick
+* alone rings for many cycles with the amplifier off. the clock's rate is a running check
+* only, because 1 ns trapezoidal steps pull it by about -840 ppm; the negres bench gives
+* the frequency from the network's reactance
 let running = 0
 if clk_mhz > 15.9
   if clk_mhz < 16.1
-    if ok_end > half
-      let running = 1
+    if ok_end > $half
+      if $amp_end >= $amp_start
+        let running = 1
+      end
     end
   end
 end

@@ -33,7 +33,7 @@ def kit_header():
 
 
 def parse_case(path):
-    bench, expects, absents = None, [], []
+    bench, expects, absents, patch = None, [], [], None
     for line in path.read_text().splitlines():
         if not line.startswith("*"):
             break
@@ -47,9 +47,11 @@ def parse_case(path):
             expects.append((fields[0], float(fields[1]), float(fields[2])))
         elif body.startswith("absent:"):
             absents.append(body.split(":", 1)[1].strip())
+        elif body.startswith("patch:"):
+            patch = body.split(":", 1)[1].strip()
     if bench is None or not (expects or absents):
         raise ValueError(f"{path.name}: no bench or no expectation")
-    return bench, expects, absents
+    return bench, expects, absents, patch
 
 
 def assemble(bench, stand_in):
@@ -86,12 +88,26 @@ def inline_includes(text):
     return "\n".join(out)
 
 
+def patched_cells(patch, work):
+    """the project's own cell schematics, copied and patched, in place of stand-ins"""
+    copy = work / "patched"
+    shutil.copytree(ROOT / "cells", copy / "cells")
+    result = subprocess.run(["patch", "-p1", "--forward", "-i", str(CASES / patch)], cwd=copy,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"{patch} does not apply: {result.stdout.strip()} {result.stderr.strip()}")
+    return "\n".join(cell.read_text() for cell in sorted((copy / "cells").glob("*.spice")))
+
+
 def run_case(path):
-    bench, expects, absents = parse_case(path)
+    bench, expects, absents, patch = parse_case(path)
     work = Path(tempfile.mkdtemp(prefix=f"case_{path.stem}_"))
     try:
         (work / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-        (work / "run.sp").write_text(assemble(bench, inline_includes(path.read_text())))
+        stand_in = inline_includes(path.read_text())
+        if patch:
+            stand_in = patched_cells(patch, work) + "\n" + stand_in
+        (work / "run.sp").write_text(assemble(bench, stand_in))
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
                                 text=True, timeout=1800)
         figures = {}
@@ -122,9 +138,10 @@ def run_case(path):
 
 
 def main(argv):
-    if shutil.which("ngspice") is None:
-        print("FAIL: ngspice is not on PATH")
-        return 1
+    for tool in ("ngspice", "patch"):
+        if shutil.which(tool) is None:
+            print(f"FAIL: {tool} is not on PATH")
+            return 1
     misses_file = CASES / "misses.txt"
     misses = set()
     if misses_file.exists():

@@ -1,8 +1,8 @@
 * bench: negres
 * expect: ohm 567.46 1.0
 * expect: reactance_ohm -1262.2 2.0
-* expect: load_cap_pf 7.881 0.02
-* expect: clock_error_ppm 110.1 2.0
+* expect: startup_load_cap_pf 7.881 0.02
+* expect: startup_clock_error_ppm 110.1 2.0
 * an ideal 2 ms transconductance with 12, 12 and 3 pf gives
 * gm c1 c2/((gm c0)^2 + w^2 (c0 c1 + c0 c2 + c1 c2)^2) = 567.46 ohm at 16 mhz. the two-node
 * network solved with the 10 mohm feedback resistor gives a reactance of -1262.2 ohm, so the
