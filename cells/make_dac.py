@@ -103,11 +103,12 @@ def netlist():
               "* 10 uA would lift it to VDD and turn every finger on: a sink takes it at a few mV",
               mos("enable_inp", "enable_b", "EN", "VDD", "VDD", "sky130_fd_pr__pfet_01v8", 0.84, 0.15),
               mos("enable_inn", "enable_b", "EN", "VSS", "VSS", NFET, 0.42, 0.15),
-              mos("off_iref", "IREF", "enable_b", "VSS", "VSS", NFET, 4, 0.5, 1,
-                  "about 5 mV at 10 uA at ss, -40 C; l=0.5 keeps its leak off the reference"),
+              mos("off_iref", "IREF", "enable_b", "VSS", "VSS", NFET, 4, 0.5, 2,
+                  "8.0 mV at 10 uA at ss, 85 C, its worst corner; l=0.5 keeps its leak off the"
+                  " reference (14 pA at ff, 85 C, 1.98 V); two fingers fit the strip under the well"),
               mos("off_vbn", "VBN", "enable_b", "VSS", "VSS", NFET, 0.42, 0.5),
               mos("off_pgate", "pgate", "EN", "VDD", "VDD", "sky130_fd_pr__pfet_01v8", 0.42, 0.5, 1,
-                  "standard vt, so it leaks nothing onto pgate while on"),
+                  "standard vt and l=0.5, so its leak while off stays under 0.1 pA"),
               ""]
 
     lines += [".ends"]
