@@ -360,25 +360,32 @@ via2 $pgate_x [dict get $bar_y pgate]
 via2 $pgate_x [dict get $bus_y copy]
 rect metal3 [expr {$pgate_x - 0.19}] [dict get $bar_y pgate] [expr {$pgate_x + 0.19}] [dict get $bus_y copy]
 
-# code inverters: drive then code, gates facing across the well edge
+# inverters: drive then code for each bit, and enable after bit 4; gates face across the
+# well edge
 set top_via [expr {$py + [geo $pmos y0] + 0.13}]
 set bottom_via [expr {$ny + ([geo $nmos y0] + [geo $nmos y1]) / 2}]
+set pgate_bar [expr {$py + [geo $pmos g0] + 0.085}]
+set ngate_bar [expr {$ny + [geo $nmos g1] - 0.085}]
+set enable_x [expr {-2.6 + 3.6 * 5}]
+set inverters [list $enable_x]
+for {set bit 0} {$bit < 5} {incr bit} {
+    lappend inverters [expr {-2.6 + 3.6 * $bit}] [expr {-1.1 + 3.6 * $bit}]
+}
+foreach x $inverters {
+    place $pmos $x $py
+    place $nmos $x $ny
+    set pd [expr {$x + [column $pmos 0]}]
+    rect metal1 [expr {$x - 0.115}] $ngate_bar [expr {$x + 0.115}] $pgate_bar
+    rect metal1 [expr {$x + [column $pmos 1] - 0.115}] [expr {$ptop - 0.1}] [expr {$x + [column $pmos 1] + 0.115}] $vdd_y
+    rect metal1 [expr {$x + [column $nmos 1] - 0.115}] $vss_y [expr {$x + [column $nmos 1] + 0.115}] [expr {$ntop - 0.3}]
+    via1 $pd $top_via
+    via1 [expr {$x + [column $nmos 0]}] $bottom_via
+    rect metal2 [expr {$pd - 0.13}] $bottom_via [expr {$pd + 0.13}] $top_via
+}
+
 for {set bit 0} {$bit < 5} {incr bit} {
     set xd [expr {-2.6 + 3.6 * $bit}]
     set xc [expr {$xd + 1.5}]
-    foreach x [list $xd $xc] {
-        place $pmos $x $py
-        place $nmos $x $ny
-        set pd [expr {$x + [column $pmos 0]}]
-        set pgate_bar [expr {$py + [geo $pmos g0] + 0.085}]
-        set ngate_bar [expr {$ny + [geo $nmos g1] - 0.085}]
-        rect metal1 [expr {$x - 0.115}] $ngate_bar [expr {$x + 0.115}] $pgate_bar
-        rect metal1 [expr {$x + [column $pmos 1] - 0.115}] [expr {$ptop - 0.1}] [expr {$x + [column $pmos 1] + 0.115}] $vdd_y
-        rect metal1 [expr {$x + [column $nmos 1] - 0.115}] $vss_y [expr {$x + [column $nmos 1] + 0.115}] [expr {$ntop - 0.3}]
-        via1 $pd $top_via
-        via1 [expr {$x + [column $nmos 0]}] $bottom_via
-        rect metal2 [expr {$pd - 0.13}] $bottom_via [expr {$pd + 0.13}] $top_via
-    }
 
     # code_b across to the drive gate, on up to the switch
     rect metal1 $xd [expr {$ring_low - 0.13}] [expr {$xd + 0.48}] [expr {$ring_low + 0.13}]
@@ -403,6 +410,64 @@ foreach name {ref base} {
     rect metal3 [expr {$gx - 0.19}] $vdd_y [expr {$gx + 0.19}] $gy
 }
 
+# power-down: the pgate pull-up sits in the well between the enable inverter and the
+# mirror, with its gate on the enable inverter's gate bar; the iref and vbn sinks sit in the
+# nmos strip, their gates on one enable_b line
+set pull_up [device sky130_fd_pr__pfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0]
+set iref_sink [device sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 2 guard 0 botc 0]
+set vbn_sink [device sky130_fd_pr__nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 botc 0]
+
+set ux 17.6
+set uy [expr {$pgate_bar - 0.085 - [geo $pull_up g0]}]
+place $pull_up $ux $uy
+rect metal1 [expr {$enable_x - 0.115}] [expr {$pgate_bar - 0.115}] [expr {$ux + 0.115}] [expr {$pgate_bar + 0.115}]
+set source [expr {$ux + [column $pull_up 0]}]
+rect metal1 [expr {$source - 0.115}] [expr {$uy + [geo $pull_up y1] - 0.1}] [expr {$source + 0.115}] $vdd_y
+set drain [expr {$ux + [column $pull_up 1]}]
+set drain_y [expr {$uy + ([geo $pull_up y0] + [geo $pull_up y1]) / 2}]
+via1 $drain $drain_y
+rect metal2 [expr {$drain - 0.13}] [expr {[dict get $bar_y pgate] - 0.19}] [expr {$drain + 0.13}] [expr {$drain_y + 0.13}]
+rect metal2 [expr {$drain - 0.13}] [expr {[dict get $bar_y pgate] - 0.19}] $mirror_left [expr {[dict get $bar_y pgate] + 0.19}]
+
+# sinks with their diffusions' tops on ntop, sources down to the vss line
+set enable_b_y [expr {$ntop - [geo $vbn_sink y1] + [geo $vbn_sink g0] + 0.085}]
+set ix 31.0
+set iy [expr {$ntop - [geo $iref_sink y1]}]
+set vx 36.0
+set vy [expr {$ntop - [geo $vbn_sink y1]}]
+place $iref_sink $ix $iy
+place $vbn_sink $vx $vy
+foreach {x y cell columns} [list $ix $iy $iref_sink {0 2} $vx $vy $vbn_sink {0}] {
+    foreach j $columns {
+        set s [expr {$x + [column $cell $j]}]
+        rect metal1 [expr {$s - 0.115}] $vss_y [expr {$s + 0.115}] [expr {$y + [geo $cell y1]}]
+    }
+}
+rect metal1 [expr {$ix + [gate $iref_sink 0] - 0.145}] [expr {$enable_b_y - 0.115}] \
+    [expr {$ix + [gate $iref_sink 1] + 0.145}] [expr {$enable_b_y + 0.115}]
+via1 $ix $enable_b_y
+via1 $vx $enable_b_y
+set enable_out [expr {$enable_x + [column $pmos 0]}]
+rect metal2 [expr {$enable_out - 0.13}] [expr {$enable_b_y - 0.19}] [expr {$vx + 0.35}] [expr {$enable_b_y + 0.19}]
+
+# vbn sink's drain across to the vbn diode's drain
+set vbn_drain [expr {$vx + [column $vbn_sink 1]}]
+set vbn_y [expr {$vy + ([geo $vbn_sink y0] + [geo $vbn_sink y1]) / 2}]
+rect metal1 [expr {$vbn_drain - 0.115}] [expr {$vbn_y - 0.115}] [expr {40.0 + [column $vbn_diode 0] + 0.115}] [expr {$vbn_y + 0.115}]
+
+# iref sink's drain under the vss line to the left edge, then up to the reference's output
+set iref_drain [expr {$ix + [column $iref_sink 1]}]
+set iref_y [expr {$iy + ([geo $iref_sink y0] + [geo $iref_sink y1]) / 2}]
+set low_y [expr {$vss_y - 0.6}]
+set iref_x -4.7
+via1 $iref_drain $iref_y
+rect metal2 [expr {$iref_drain - 0.13}] [expr {$low_y - 0.19}] [expr {$iref_drain + 0.13}] [expr {$iref_y + 0.13}]
+rect metal2 [expr {$iref_x - 0.19}] [expr {$low_y - 0.19}] [expr {$iref_drain + 0.13}] [expr {$low_y + 0.19}]
+via2 $iref_x $low_y
+rect metal3 [expr {$iref_x - 0.19}] $low_y [expr {$iref_x + 0.19}] $out_y
+via2 $iref_x $out_y
+rect metal2 [expr {$iref_x - 0.19}] [expr {$out_y - 0.19}] [expr {$drop(ref) - 0.5}] [expr {$out_y + 0.19}]
+
 # vss spine down the left side
 at $left [expr {($vss_y + $bottom) / 2}] 0.17 [expr {$bottom - $vss_y}]
 sky130::subconn_draw
@@ -423,6 +488,7 @@ pin IIN metal2 [expr {$drop(bit4)}] $out_y
 for {set bit 0} {$bit < 5} {incr bit} {
     pin CODE$bit metal1 $code_x($bit) [expr {$ring_low - 0.2}]
 }
+pin EN metal1 $enable_x [expr {$ring_low - 0.2}]
 
 select top cell
 gds write dac.gds
