@@ -58,9 +58,9 @@ DAC
 ---
 
 The DAC cell is drawn by layout/dac.tcl from the kit's Magic device generators, and
-``make layout`` writes build/layout/dac.gds from it. The cell is 72.6 um wide and 99.1 um
-tall (7193 um²). Its current-source fingers fill a common-centroid array in the upper three
-quarters, and the legs, code inverters and bias devices sit below it.
+``make layout`` writes build/layout/dac.gds from it. The cell is 72.6 um wide and 99.7 um
+tall (7232 um²). Its current-source fingers fill a common-centroid array in the upper three
+quarters, and the legs, inverters, bias devices and power-down devices sit below it.
 
 .. image:: layout_dac.png
    :width: 60%
@@ -118,7 +118,41 @@ bus through the continuation of a track of that group, the cascode gates share o
 and the cascode drains join at IIN (IREF for the reference). The bias mirror has 14 lvt PMOS
 fingers whose drains run vcas, pgate, VBN, pgate, VBN, VBN, pgate, vcas, which puts the pgate
 and VBN centroids 2.2 um apart. It shares one n-well, with its tap ring at VDD, with the ten
-code inverters, and the VBN and vcas diodes sit below it.
+code inverters and the enable inverter, and the VBN and vcas diodes sit below it.
+
+Power-down devices
+~~~~~~~~~~~~~~~~~~
+
+While EN is low, the pull-up holds pgate at VDD and the two sinks hold IREF and VBN at VSS.
+The enable inverter has the code inverters' sizes and is placed after bit 4's pair, and the
+other three devices sit in the free space between it and the bias mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Place
+   * - enable inverter
+     - 0.84/0.15 PMOS, 0.42/0.15 NMOS
+     - after bit 4's inverters, in the same rows; EN on its gate link, enable_b on its
+       drain strap
+   * - pgate pull-up
+     - 0.42/0.5 PMOS, standard threshold
+     - in the n-well between the enable inverter and the bias mirror, with its gate on the
+       enable inverter's gate bar and its drain joined in metal 2 to the mirror's pgate bar
+   * - IREF sink
+     - two fingers of 2/0.5 NMOS
+     - in the NMOS strip under the well, 9 um left of the VBN diode
+   * - VBN sink
+     - 0.42/0.5 NMOS
+     - next to the VBN diode, drain joined to the diode's drain in metal 1
+
+The two sinks have their gates on one enable_b line in metal 2 and their sources on the VSS
+tap line. The IREF sink's drain runs in metal 2 below the VSS tap line to the cell's left
+edge, and then up a metal 3 track outside the n-well to the reference cascode's output.
+IREF carries 7.9 fF of extracted wiring capacitance in all (build/extracted/dac.spice from
+``make layout``).
 
 Ports
 ~~~~~
@@ -150,15 +184,32 @@ Ports
    * - CODE0 to CODE4
      - metal 1
      - gate links of the code inverters
+   * - EN
+     - metal 1
+     - gate link of the enable inverter
 
 IREF and RGATE are separate ports, joined by a wire at the level above.
+
+The figures below are from ``signoff run signoff/dac.toml``, whose dac bench sweeps codes 0 to
+31 with EN high and IIN held at VDD - 0.15 V.
+
+================================== ===========================================================
+Check                              Result
+================================== ===========================================================
+DRC (KLayout deck, Magic full)     no violation
+LVS                                52 devices and 12 ports match
+step, extracted                    6.4358 uA (tt), 6.4346 (ss_hot), 6.4345 (ss_cold), 6.4380
+                                   (ff_cold), against 6.387 to 6.516 uA
+full scale, extracted              219.53 uA (tt), 219.49 (ss_hot), 219.49 (ss_cold), 219.61
+                                   (ff_cold), against 217.8 to 222.2 uA
+================================== ===========================================================
 
 Extracted netlists
 ------------------
 
 Magic extracts every finger as a device of its own: the mirror's netlist holds 240 devices
-against 29 in its schematic, and the DAC's 591 (335 array fingers, 148 dummies, 72 cascode and
-switch fingers and 36 others) against 47. With those netlists every bench of the whole
+against 29 in its schematic, and the DAC's 597 (335 array fingers, 148 dummies, 72 cascode and
+switch fingers and 42 others) against 52. With those netlists every bench of the whole
 oscillator ran four to five times longer, and the flag bench at ff_cold no longer finished
 within its 20 minute limit, because each Newton iteration evaluates every finger. ``make
 layout`` therefore runs ``signoff extract`` on each drawn cell and merges its parallel fingers
@@ -166,7 +217,7 @@ layout`` therefore runs ``signoff extract`` on each drawn cell and merges its pa
 one instance with nf set to their count and the widths and junction areas summed, with
 layout/merge_fingers.py. Dummies, whose terminals are all on one net, are left out, and every
 wiring capacitor is kept. The models configuration simulates these netlists
-(build/extracted/lvmirror_merged.spice and dac_merged.spice, 27 and 47 transistors), which
+(build/extracted/lvmirror_merged.spice and dac_merged.spice, 27 and 52 transistors), which
 signoff holds to the schematic and to Magic's capacitance. The mirror and DAC configurations
 simulate Magic's netlists as they are. At tt the merged netlists give the same figures to
 four digits as the full ones (mirror gain error 0.14542% against 0.14544%, DAC step
