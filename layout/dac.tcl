@@ -360,8 +360,7 @@ via2 $pgate_x [dict get $bar_y pgate]
 via2 $pgate_x [dict get $bus_y copy]
 rect metal3 [expr {$pgate_x - 0.19}] [dict get $bar_y pgate] [expr {$pgate_x + 0.19}] [dict get $bus_y copy]
 
-# inverters: drive then code for each bit, and enable after bit 4; gates face across the
-# well edge
+# inverters: drive then code for each bit, then enable; gates face across the well edge
 set top_via [expr {$py + [geo $pmos y0] + 0.13}]
 set bottom_via [expr {$ny + ([geo $nmos y0] + [geo $nmos y1]) / 2}]
 set pgate_bar [expr {$py + [geo $pmos g0] + 0.085}]
@@ -386,7 +385,6 @@ foreach x $inverters {
 for {set bit 0} {$bit < 5} {incr bit} {
     set xd [expr {-2.6 + 3.6 * $bit}]
     set xc [expr {$xd + 1.5}]
-
     # code_b across to the drive gate, on up to the switch
     rect metal1 $xd [expr {$ring_low - 0.13}] [expr {$xd + 0.48}] [expr {$ring_low + 0.13}]
     via1 [expr {$xd + 0.3}] $ring_low
@@ -410,9 +408,7 @@ foreach name {ref base} {
     rect metal3 [expr {$gx - 0.19}] $vdd_y [expr {$gx + 0.19}] $gy
 }
 
-# power-down: the pgate pull-up sits in the well between the enable inverter and the
-# mirror, with its gate on the enable inverter's gate bar; the iref and vbn sinks sit in the
-# nmos strip, their gates on one enable_b line
+# power-down: pgate pull-up in the well, its gate on the enable inverter's gate bar
 set pull_up [device sky130_fd_pr__pfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0]
 set iref_sink [device sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 2 guard 0 botc 0]
 set vbn_sink [device sky130_fd_pr__nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 botc 0]
@@ -429,7 +425,7 @@ via1 $drain $drain_y
 rect metal2 [expr {$drain - 0.13}] [expr {[dict get $bar_y pgate] - 0.19}] [expr {$drain + 0.13}] [expr {$drain_y + 0.13}]
 rect metal2 [expr {$drain - 0.13}] [expr {[dict get $bar_y pgate] - 0.19}] $mirror_left [expr {[dict get $bar_y pgate] + 0.19}]
 
-# sinks with their diffusions' tops on ntop, sources down to the vss line
+# iref and vbn sinks in the nmos strip, gates on one enable_b line
 set enable_b_y [expr {$ntop - [geo $vbn_sink y1] + [geo $vbn_sink g0] + 0.085}]
 set ix 31.0
 set iy [expr {$ntop - [geo $iref_sink y1]}]
