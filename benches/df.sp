@@ -11,12 +11,13 @@ vrefsupply refsupply 0 pwl(0 0 2u {vdd})
 iref refsupply iref pwl(0 0 2u 0 3u 10u)
 rref refsupply iref 100meg
 
-* code 16 through 1k
-vc0 c0 0 0
-vc1 c1 0 0
-vc2 c2 0 0
-vc3 c3 0 0
-vc4 c4 0 {vdd}
+* code pins through 1k, code 16 unless --at code=N
+.param code=16
+vc0 c0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vc1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vc2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vc3 c3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vc4 c4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 rc0 c0 code0 1k
 rc1 c1 code1 1k
 rc2 c2 code2 1k
@@ -56,12 +57,16 @@ cxo xo 0 12p
 cclk clk 0 50f
 cok osc_ok 0 10f
 
-.save v(xi) v(xo) v(b1) v(clk) i(bdrive)
+.save v(xi) v(xo) v(b1) v(clk) i(bdrive) i(vdd) i(vrefsupply)
 
-* static devices are not evaluated again while their terminals hold still, and when cold
-* at high supply the run is given breakpoints 1 to 2.5 ns after each zero crossing of the
-* source, where the squarer switches (see the flag bench)
-.option bypass=1
+* static devices are not evaluated again while their terminals hold still. the clock's
+* edges take a fraction of a 1 ns step, and the duty is read between the simulator's own
+* time points, so the truncation error is held tight (trtol=1): at the default the duty read
+* 48.6 to 48.8% at tt where steps of 0.1 ns give 50.2%, whether bypass was on or off, and
+* trtol=1 reads 50.3% for twice the run time. when cold at high supply the run is given
+* breakpoints 1 to 2.5 ns after each zero crossing of the source, where the squarer switches
+* (see the flag bench)
+.option bypass=1 trtol=1
 vedges edges 0 pulse(0 1 1n 0.5n 0.5n 0.5n 1)
 redges edges 0 1k
 
@@ -90,12 +95,12 @@ end
 * plus the amplifier's dc gain of about 0.8 at this swing, and against c0 and the branch's
 * 4.7 pf, which move with both pins), so 36 to 45 us pass before xi - xo is under 2 mv
 set segments = 54
-set tran_stop = 160u
+set tran_stop = 165u
 let sweep_on = @vsweep[dc] gt 0.5
 set sweep_on = $&sweep_on
 if $sweep_on = 1
   set segments = 114
-  set tran_stop = 350u
+  set tran_stop = 345u
 end
 set phase = 0
 set sweep_k = 0
@@ -118,6 +123,7 @@ set disturbed = 1
 set a_prev = 0
 set r_prev = 0
 set xi_last = 0
+set diff_last = 0
 
 * xi's dc must sit within 2 mv of xo's, where what is left of its settling moves r by about
 * 0.1 ohm and the amplitude by 0.1%
@@ -163,7 +169,7 @@ while $seg < $segments
   let window_ns = 1e9*mean(inside)*(npts - 1)
   set window_ns = $&window_ns
 
-  linearize v(xi) v(xo) v(b1) v(clk) i(bdrive)
+  linearize v(xi) v(xo) v(b1) v(clk) i(bdrive) i(vdd) i(vrefsupply)
   let i1 = floor(t_stop/1n + 0.5) - 1
   let i0 = i1 - 1999
   let w = 2*pi*16e6
@@ -194,6 +200,10 @@ while $seg < $segments
   let diff = 1000*(xi_dc - mean(vo))
   let branch_mean = mean(ibr)*1e6
   let drift = 1000*(xi_dc - $xi_last)
+  let idd = -1e6*mean(i(vdd)[i0,i1])
+  let iref_ua = -1e6*mean(i(vrefsupply)[i0,i1])
+  set idd = $&idd
+  set iref_ua = $&iref_ua
   set xi_last = $&xi_dc
   set a = $&ampmeas
   set r = $&r
@@ -205,6 +215,18 @@ while $seg < $segments
   destroy $curplot
   setplot $run
   echo "segment $seg: amplitude $a v, r $r ohm, quadrature $qrel, xi - xo dc $diff mv, lb $lval h"
+
+  * xi's dc comes within 20 mv of xo's by segment 4 at every corner (the drive starts at
+  * 10 us). still 200 mv away at segment 8 and closing by under 3% a segment, nothing holds
+  * it (an open feedback resistor), and the run ends with no amplitude
+  let stuck = (abs($diff) gt 200)*(abs($diff) gt 0.97*abs($diff_last))
+  set diff_last = $diff
+  if $seg >= 8
+    if stuck > 0.5
+      echo "xi's dc is still $diff mv from xo's at segment $seg: no amplitude"
+      break
+    end
+  end
 
   * a window right after an amplitude step or a large inductance step still holds its
   * transient, so it closes the reactance but is not used for the amplitude
@@ -282,6 +304,8 @@ while $seg < $segments
       set fig_duty = $duty
       set fig_l = $l_last
       set fig_seg = $seg
+      set fig_idd = $idd
+      set fig_iref = $iref_ua
       if $sweep_on = 0
         break
       end
@@ -358,6 +382,8 @@ if $done = 1
   set duty = $fig_duty
   set l_last = $fig_l
   set seg = $fig_seg
+  set idd = $fig_idd
+  set iref_ua = $fig_iref
 end
 echo "segments_run = $seg"
 echo "amplitude_points = $points"
@@ -381,6 +407,32 @@ if $done*settled > 0.5
   if whole > 0.5
     echo "duty_pct = $duty"
   end
+
+  * load capacitance and frequency in steady oscillation: the closed branch is the motional
+  * arm's reactance there, so the load across it, c0 included, is 1/(w x). the bench crystal
+  * (16.5 mh, 6 ff) is pulled to fs sqrt(1 + cm/cl). the quadrature left (under 1% of the
+  * esr's power) leaves under 0.6 ohm of x, about 0.2 ppm.
+  * trapezoidal steps of h make every capacitor and inductor act k = tan(w h/2)/(w h/2) times
+  * larger at w (1.00084 at 1 ns), so the network's reactance is k times the simulated one and
+  * the branch closes where k^2 w lb - 1/(w cb) is the real network's: 4.5 ohm, or 1.4 ppm,
+  * above the plain formula. the run's steps are 1 ns away from the clock's edges
+  let w = 2*pi*16e6
+  let k = tan(w*0.5e-9)/(w*0.5e-9)
+  let xb = k*k*w*$l_last - 1/(w*4.7e-12)
+  let cl = 1/(w*xb)
+  let fs = 1/(2*pi*sqrt(16.5e-3*6e-15))
+  let fpull = fs*sqrt(1 + 6e-15/cl)
+  let cl_pf = cl*1e12
+  let f_mhz = fpull/1e6
+  let f_ppm = 1e6*(fpull/16e6 - 1)
+  echo "load_cap_pf = $&cl_pf"
+  echo "clock_mhz = $&f_mhz"
+  echo "clock_error_ppm = $&f_ppm"
+
+  * supply current at the steady amplitude with the clock driving 50 ff, and the reference's
+  * own current, from its separate supply
+  echo "idd_ua = $idd"
+  echo "iref_ua = $iref_ua"
 end
 echo "amplitude_found = $done"
 set k = 0

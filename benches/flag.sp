@@ -116,6 +116,8 @@ foreach code 0 16 31
   if opg < 0.5
     set rose_all = 0
     set fell_all = 0
+    echo "code $code: operating point void, no transient run"
+    continue
   end
 
   * the stop point below is cleared with the saves, so both are set for each run

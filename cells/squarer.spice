@@ -74,7 +74,7 @@ xsk_tp hold clock slave VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436
 * with no oscillation n3 may never rise, and the flip-flop would keep the chain running; the
 * delay is over twice the 94 ns that the last full pulse can take to end after EN falls
 xdelay EN late VSS sky130_fd_pr__res_high_po_0p35 l=400 $ about 400 kohm
-xdelay_cap late VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.9 pF, inverted while late is high
+xdelay_cap VSS late VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.9 pF, inverted while late is high
 xclear_p clear late VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclear_n clear late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
