@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := negres mirror dnl df osc loop startup flag jitter
+BENCHES := negres mirror dnl df osc loop startup flag powerdown jitter
 DRAWN := lvmirror dac
 CROSSINGS := ff_hot_1v6 ff_hot_1v98 ss_cold_1v98 tt_hot_1v6 ss_passives_low ff_passives_high
 CROSSING_BENCHES := mirror dnl negres loop startup df flag
@@ -29,6 +29,7 @@ cases:
 	$(PYTHON) tests/flow_figures_test.py
 	$(PYTHON) tests/logic_test.py
 	$(PYTHON) tests/model_test.py
+	$(PYTHON) tests/powerdown_test.py
 
 # drawn cells from their magic scripts, and their extracted netlists with the fingers merged
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/extracted/%_merged.spice)

@@ -1,4 +1,4 @@
-start-up: supply ramp from 0 in 10 us, codes 0, 16 and 31 with the reference after the supply, and code 16 with the reference ramping with it
+start-up: supply ramp from 0 in 10 us, codes 0, 16 and 31 with the reference after the supply, code 16 with the reference ramping with it, code 16 with EN after both, and EN low then high again after oscillation
 .include top/luano_core.spice
 
 vdd vdd 0 {vdd}
@@ -31,11 +31,23 @@ rc2 c2 code2 1k
 rc3 c3 code3 1k
 rc4 c4 code4 1k
 
-* enable with the ramped supply through 1k
-ben enable 0 v = v(vdd_ramp)
+* enable through 1k: with the ramped supply (vensel 0), rising at 20 us once the supply and
+* the reference are up (1), or low from 32 to 36 us (2)
+vensel ensel 0 0
+venlate enlate 0 pwl(0 0 20u 0 20.001u 1)
+vengap engap 0 pwl(0 1 32u 1 32.001u 0 36u 0 36.001u 1)
+ben enable 0 v = v(vdd_ramp)*((v(ensel) < 0.5) + (abs(v(ensel) - 1) < 0.5)*v(enlate) + (v(ensel) > 1.5)*v(engap))
 ren enable en 1k
 
 xcore vdd_ramp 0 iref xi xo clk osc_ok code0 code1 code2 code3 code4 en luano_core
+
+* xi swing for the last case: 0.6 v from 25 us, stopped as EN falls at 32 us, and 0.3 v from
+* 44 us, through 10 ohm and 100 pf as in the flag bench. rdrive is 1 tohm in the other cases,
+* so the 100 pf does not slow xi's settling
+vswing swing 0 pwl(0 0 25u 0 26u 0.6 32u 0.6 32.5u 0 44u 0 44.5u 0.3)
+bdrive sine 0 v = v(swing)*sin(2*pi*16e6*time)
+rdrive sine drive1 1e12
+cdrive drive1 xi 100p
 
 * load capacitors with pins and c0; the motional arm is left out so that xi and xo settle
 * to their bias instead of starting to oscillate
@@ -62,11 +74,13 @@ set worst_case = none
 set unsettled = 0
 set short = 0
 
-* cases: code, the reference after (0) or with (1) the supply, and the time its ramp ends
-foreach index 0 1 2 3
+* cases: code, the reference after (0) or with (1) the supply, EN with the supply or after
+* both, and the time from which settling counts
+foreach index 0 1 2 3 4
   reset
   set code = 0
   set with = 0
+  set ensel = 0
   set ramp_end = 15
   set case = code0
   if $index = 1
@@ -83,6 +97,12 @@ foreach index 0 1 2 3
     set ramp_end = 10
     set case = code16_iref_with_supply
   end
+  if $index = 4
+    set code = 16
+    set ensel = 1
+    set ramp_end = 20
+    set case = code16_en_after_supply
+  end
   let b0 = floor($code/1) - 2*floor($code/2)
   let b1 = floor($code/2) - 2*floor($code/4)
   let b2 = floor($code/4) - 2*floor($code/8)
@@ -94,6 +114,7 @@ foreach index 0 1 2 3
   alter vbit3 dc = $&b3
   alter vbit4 dc = $&b4
   alter vwhich dc = $with
+  alter vensel dc = $ensel
 
   * ramps, then 85 us or more of settling
   tran 20n 100u 0 20n
@@ -107,6 +128,7 @@ foreach index 0 1 2 3
   alter vsupply dc = $vddv
   alter vafter dc = 1
   alter vwith dc = 1
+  alter venlate dc = 1
   op
   set point = $curplot
 
@@ -153,6 +175,38 @@ foreach index 0 1 2 3
     set worst_case = $case
   end
 end
+
+* EN low, then high again after oscillation, code 16: xi swings at 0.6 v from 25 us, EN
+* falls at 32 us as the swing stops, and rises at 36 us with xi quiet. OSC_OK must stay low
+* until the swing comes back at 44 us (0.3 v), and then rise. the flag is read on a 2 ns grid
+reset
+alter vbit0 dc = 0
+alter vbit1 dc = 0
+alter vbit2 dc = 0
+alter vbit3 dc = 0
+alter vbit4 dc = 1
+alter vwhich dc = 0
+alter vensel dc = 2
+alter rdrive = 10
+tran 2n 50u 0 2n
+set stale_run = $curplot
+linearize v(osc_ok)
+let ok = v(osc_ok) gt $vddv/2
+let before = mean(ok[15500,16000])
+let stale_ns = 8002*mean(ok[18000,22000])
+let after = mean(ok[24500,25000])
+let last = time[length(time)-1]*1e6
+echo "osc_ok_high_before_en_falls = $&before"
+echo "osc_ok_high_at_end = $&after"
+echo "stale_flag_time_ns = $&stale_ns"
+if last > 49.9
+  if before > 0.99
+    if after > 0.99
+      echo "stale_flag_ns = $&stale_ns"
+    end
+  end
+end
+destroy $stale_run
 
 if $short = 0
   if $unsettled = 0
