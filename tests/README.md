@@ -12,6 +12,10 @@ bench and the expected figures:
 * absent: gain_error_pct               must not be printed (a voided figure)
 ```
 
+A case may instead name a patch in cases/ with `* patch: NAME.patch`: the project's own cell
+schematics are copied, the patch is applied to the copy, and the bench runs on them. The
+patch amp_rf_open.patch, a deliberate test bug, leaves the amplifier's feedback resistor out.
+
 `python3 tests/run_cases.py [CASE ...]` assembles each case with the tt models of the PDK
 under `$PDK_ROOT`, states the case's own parameters again after the deck (so that they
 override its defaults), runs ngspice and compares. A case that fails makes the run fail, unless
@@ -30,13 +34,15 @@ print every figure.
 | dac_end_point | a step one LSB too large moves the full scale by one LSB and the step by 1/31 |
 | dac_dead_code | a code with no current voids the step and the full scale |
 | dnl_dac_output | the dac's own LSB, code 0 and code 31 currents are read ahead of a mirror with 5% gain error |
-| negres_linear | -Re(Z) at 16 MHz against the two-node formula for an ideal 2 mS transconductance, and the reactance, the load capacitance that the crystal sees and its pulled frequency against the network solved |
-| df_tanh | amplitude, drive level and duty against the describing function of a tanh transconductance, the duty within 0.15% from interpolated clock edges |
+| negres_linear | -Re(Z) at 16 MHz against the two-node formula for an ideal 2 mS transconductance, and the reactance, the start-up load capacitance that the crystal sees and its pulled frequency against the network solved |
+| df_tanh | amplitude, drive level and duty against the describing function of a tanh transconductance, the duty within 0.15% from interpolated clock edges; the load capacitance across the motional arm (8.986 pF) and the pulled frequency (+63.3 ppm) against the two-node network at that transconductance, and the supply and reference currents |
 | df_sweep_tanh | the R(A) sweep that `make curves` runs: amplitude on target and R against the describing function near the crossing (R reads low away from it, because the drive at XI carries part of the power) |
 | df_open_rf | an open feedback resistor leaves XI's DC away from XO's and voids every figure |
 | jitter_known | the jitter estimate's first-stage gain, integrated noise, noise referred to XI and jitter against a resistor's thermal noise behind an ideal gain of 10 |
 | osc_linear | envelope growth and supply current against the envelope equation for a linear transconductance |
 | osc_dead_clock, osc_flag_low | a clock that never toggles or a flag that stays low voids the growth figure |
+| osc_decaying | an envelope that decays (30 ohm against the 60 ohm ESR) voids the growth figure although the clock and the flag run |
+| negres_cells_rf_open, osc_cells_rf_open, df_cells_rf_open, flag_cells_rf_open | the project's own cells with the feedback resistor left out: negres and osc find XI's DC away from XO's at the operating point and print no figure, df stops at its eighth segment with no amplitude, and flag runs no transient |
 | loop_known | phase margin, unity-gain frequency and peak gains of two two-pole loops (gate and reference) and two flat ones |
 | loop_reference_worst | the reference loop's lower margin is taken as the worst |
 | loop_no_crossing | a gate loop that never crosses unity voids the margin |
@@ -47,7 +53,19 @@ print every figure.
 | flag_known | rising and falling thresholds of a Schmitt trigger on an ideal peak detector |
 | flag_worst_middle, flag_worst_first | the highest rise and the lowest fall over codes 0, 16 and 31, wherever they come |
 | flag_stuck_high, flag_stuck_low | a flag that never falls or never rises voids both thresholds |
-| flag_open_rf | an open feedback resistor voids both thresholds although the detector switches |
+| flag_open_rf | an open feedback resistor voids every operating point, so no transient runs and no threshold is printed |
+
+`python3 tests/powerdown_test.py` checks benches/powerdown_edges.py, which reads the clock's and
+the flag's edges after EN falls, on waveforms written by the test:
+
+| Case | What it checks |
+|---|---|
+| powerdown_clean_stop_in_high | EN falling a quarter period into a clock high: the pulse ends on time (0.25 periods), 50% shortest pulse, the flag's fall 20 ns after EN's |
+| powerdown_runt | a pulse cut at EN's fall reads 25% |
+| powerdown_late_stop | three more periods after EN falls read 2.75 periods |
+| powerdown_worst_in_either_order | the later stop is kept whether its event comes first or second, and each window ends where EN rises again |
+| powerdown_flag_stays_high, powerdown_clock_stuck_high, powerdown_not_running_before | a flag that never falls, a clock left high, or a flag low before EN falls voids the figures |
+| powerdown_bad_inputs | a missing or garbled waveform, or one where EN never falls, fails the script with no figure |
 
 `python3 tests/merge_fingers_test.py` checks layout/merge_fingers.py, which merges the parallel
 fingers of an extracted netlist, on the netlists in cases/netlists/: three fingers of one
