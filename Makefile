@@ -10,7 +10,7 @@ DRAWN := lvmirror dac
 CROSSINGS := ff_hot_1v6 ff_hot_1v98 ss_cold_1v98 tt_hot_1v6 ss_passives_low ff_passives_high
 CROSSING_BENCHES := mirror dnl negres loop startup df flag
 
-.PHONY: all results test cases layout png flow_png signoff crossings long curves model-params model-unseen clean
+.PHONY: all results test cases layout png flow_png signoff crossings long margin curves model-params model-unseen clean
 
 all: results
 
@@ -30,6 +30,7 @@ cases:
 	$(PYTHON) tests/logic_test.py
 	$(PYTHON) tests/model_test.py
 	$(PYTHON) tests/powerdown_test.py
+	$(PYTHON) tests/margin_test.py
 
 # drawn cells from their magic scripts, and their extracted netlists with the fingers merged
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/extracted/%_merged.spice)
@@ -76,6 +77,18 @@ long: layout
 	$(SIGNOFF) sim signoff/luano.toml df --corner tt > build/long/df.tt.txt 2>&1
 	$(SIGNOFF) sim long/long.toml osc_long --corner tt > build/long/osc_long.tt.txt 2>&1
 	$(PYTHON) long/compare.py build/long/df.tt.txt build/long/osc_long.tt.txt
+
+# the steady amplitude at codes 0 to 6 when slow, hot and cold and at tt, beside the flag's
+# thresholds over 30 mismatch samples when slow, and the smallest MARGIN; outside CI
+margin: layout
+	@mkdir -p build/margin
+	@for corner in ss_hot ss_cold tt; do \
+		$(SIGNOFF) sim signoff/luano.toml df --corner $$corner --at code=0,1,2,3,4,5,6 -j 2 \
+			> build/margin/df_$$corner.txt 2>&1 || exit 1; done
+	@for corner in ss_hot ss_cold; do \
+		$(SIGNOFF) sim signoff/luano.toml flag --corner $$corner --samples 30 -j 3 \
+			> build/margin/flag_$$corner.txt 2>&1 || exit 1; done
+	$(PYTHON) long/margin.py --df build/margin/df_*.txt --flag build/margin/flag_*.txt
 
 # the datasheet's curves from a whole run (RUN, by default the last make test here) and from
 # the r(a) sweep and mirror output runs at tt; needs matplotlib
