@@ -10,7 +10,7 @@ DRAWN := lvmirror dac
 CROSSINGS := ff_hot_1v6 ff_hot_1v98 ss_cold_1v98 tt_hot_1v6 ss_passives_low ff_passives_high
 CROSSING_BENCHES := mirror dnl negres loop startup df flag
 
-.PHONY: all results test cases layout png flow_png signoff crossings long margin curves model-params model-unseen clean
+.PHONY: all results test cases layout png flow_png signoff crossings long margin supply-split curves model-params model-unseen clean
 
 all: results
 
@@ -89,6 +89,13 @@ margin: layout
 		$(SIGNOFF) sim signoff/luano.toml flag --corner $$corner --samples 30 -j 3 \
 			> build/margin/flag_$$corner.txt 2>&1 || exit 1; done
 	$(PYTHON) long/margin.py --df build/margin/df_*.txt --flag build/margin/flag_*.txt
+
+# the datasheet's supply split by block at tt, each cell on its own supply with xi driven at
+# the df bench's steady amplitude; outside CI
+supply-split: layout
+	@mkdir -p build/long
+	$(SIGNOFF) sim long/long.toml supply_split --corner tt > build/long/supply_split.tt.txt 2>&1
+	@grep '^supply_split' build/long/supply_split.tt.txt
 
 # the datasheet's curves from a whole run (RUN, by default the last make test here) and from
 # the r(a) sweep and mirror output runs at tt; needs matplotlib

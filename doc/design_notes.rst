@@ -209,6 +209,17 @@ sample with both figures and XI's DC within 1.8 mV of XO's (signoff sim, 72 CPU-
 DC samples had put the three highest rises (samples 10, 13 and 19) within 0.6 mV of each other
 at the comparator's input, and the bench read them at 183.7 to 184.6 mV.
 
+Enable and power-down
+---------------------
+
+**The squarer cut the last clock pulse short when EN fell.** The flip-flop that gates CLK is
+cleared once EN has been low for about 0.25 us, through a 400 kohm poly resistor and an NMOS
+gate capacitor. The capacitor was first written with its drain on the delayed node and its
+gate on VSS, so the node had only the resistor's own capacitance and the clear came some
+4 ns after EN fell: a high pulse in progress ended after 29.4% of a period (power-down bench,
+tt, schematic). With the gate on the delayed node the pulse ends on time (48.9%), and the
+shortest pulse is 47.2% at tt.
+
 Layout
 ------
 
@@ -392,6 +403,25 @@ XI at -0.43 V with XO at VDD. The df bench now starts from a supply ramp with th
 10 us. The flag bench, whose stand-in detector keeps the ramp's step for tens of microseconds,
 checks a trial point from gmin stepping (reference above 0.3 V, XI within 10 mV of XO) at each
 code and takes source stepping only where the trial is false.
+
+**The df bench read the duty 1.5% low with the gated clock output.** With the squarer's
+output inverter replaced by the enable gate, the duty read 48.6 to 48.8% at tt, where runs at
+0.1 ns steps read 50.2%. The crossings are interpolated between the simulator's own time
+points, and at the default truncation tolerance a clock edge can fall inside one 1 ns step
+whose end points do not show where it crossed; device bypass on or off made no difference.
+With trtol=1 the bench reads 50.3% for about twice the run time.
+
+**The df bench's load capacitance read 0.4% high on a known network.** On the stand-in with
+a tanh transconductance the branch closed at 1102.3 ohm where the two-node network has
+1106.9 ohm. Trapezoidal steps of h make every reactive element look tan(w h/2)/(w h/2) times
+larger (1.00084 at 1 ns), which the closed branch carries twice. The bench now takes the
+branch's reactance as k^2 w L - 1/(w C) and reads 8.980 pF against 8.986 pF.
+
+**The first early stop of the df bench ended good runs.** The df bench stops when XI's DC has
+not come near XO's, as with an open feedback resistor. A plain bound of 200 mV at segment 8
+also stopped the stand-in with a 2 Mohm feedback resistor, whose DC was still 278 mV away but
+closing by 14% a segment. The stop now also needs the gap to close by under 3% a segment; with
+the resistor left out of the project's own amplifier the gap holds at 537 mV.
 
 Crossing runs
 -------------
