@@ -72,14 +72,14 @@ meas tran total avg i(vdd) from=50u to=52u
 meas tran reference avg i(vrefsupply) from=50u to=52u
 meas tran xi_dc avg v(xi) from=50u to=52u
 meas tran xo_dc avg v(xo) from=50u to=52u
-let dac_ua = -1e6*dac
-let mirror_ua = -1e6*mirror
+let dac_ua = 1e6*dac
+let mirror_ua = 1e6*mirror
 let input_ua = 1e6*input
 let output_ua = 1e6*output
 let bias_ua = mirror_ua - input_ua - output_ua
-let peak_ua = -1e6*peak
-let comp_ua = -1e6*comp
-let square_ua = -1e6*square
+let peak_ua = 1e6*peak
+let comp_ua = 1e6*comp
+let square_ua = 1e6*square
 let total_ua = -1e6*total
 let iref_ua = -1e6*reference
 let dc_mv = 1000*(xi_dc - xo_dc)
