@@ -15,9 +15,15 @@ CROSSING_BENCHES := mirror dnl negres loop startup df flag
 all: results
 
 # typical benches while working, then their results table
+# (a bench without rows, the jitter estimate, prints its figures instead of an empty table)
 results: layout
-	@for bench in $(BENCHES); do $(SIGNOFF) sim signoff/luano.toml $$bench --corner tt || exit 1; done
-	@for bench in $(BENCHES); do cat build/signoff/luano.sim.$$bench/spec/table.md; echo; done
+	@mkdir -p build/results
+	@for bench in $(BENCHES); do \
+		$(SIGNOFF) sim signoff/luano.toml $$bench --corner tt > build/results/$$bench.txt 2>&1 \
+			|| { cat build/results/$$bench.txt; exit 1; }; done
+	@for bench in $(BENCHES); do \
+		if grep -q '^row' build/results/$$bench.txt; then cat build/signoff/luano.sim.$$bench/spec/table.md; \
+		else grep "^$$bench " build/results/$$bench.txt | tr ',' '\n'; fi; echo; done
 
 # the project's own tests, then every configuration whole, then the open list
 test: cases signoff
