@@ -6,7 +6,7 @@ module codes_tb;
   logic [4:0] code = 5'd0;
   logic osc_ok;
 
-  luano_model model (.code(code), .osc_ok(osc_ok));
+  luano_model model (.code(code), .en(1'b1), .osc_ok(osc_ok));
 
   initial begin
     #1;

@@ -9,6 +9,7 @@ module luano_model #(
   parameter real step_ns = 1000.0
 ) (
   input  logic [4:0] code,
+  input  logic       en,
   output logic       osc_ok
 );
 
@@ -375,14 +376,19 @@ module luano_model #(
     void'($value$plusargs("c0=%g", c0_f));
   end
 
-  // envelope: da/dt = a (r(a) - esr) / (2 lm), each step its exact exponential with r held
+  // power-down discharges the detector's hold and reference, so the flag drops at once
+  always @(en)
+    if (en !== 1'b1 && !flag_off) osc_ok = 1'b0;
 
+  // envelope: da/dt = a (r(a) - esr) / (2 lm), each step its exact exponential with r held.
+  // with en low the core draws nothing and r is zero
   always #(step_ns) begin
     real r;
-    r = $isunknown(code) ? 0.0 : negres_ohm(code, amplitude_v);
+    r = (en !== 1'b1 || $isunknown(code)) ? 0.0 : negres_ohm(code, amplitude_v);
     amplitude_v = amplitude_v * $exp((r - esr_ohm) * step_ns * 1.0e-9 / (2.0 * motional_inductance_h));
     if (amplitude_v < floor_v) amplitude_v = floor_v;
     if (flag_off) osc_ok = 1'bx;
+    else if (en !== 1'b1) osc_ok = 1'b0;
     else if (!osc_ok && amplitude_v >= flag_rise_v) osc_ok = 1'b1;
     else if (osc_ok && amplitude_v <= flag_fall_v) osc_ok = 1'b0;
   end

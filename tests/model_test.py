@@ -244,6 +244,26 @@ def envelope_floor():
 
 
 @test
+def power_down():
+    # en low: -R is zero, so the envelope decays at ESR/(2 Lm) alone, and the flag drops at once
+    lines = icarus(MODEL_CASES / "envelope_tb.sv", KNOWN, "+mode=power_down")
+    got = values(lines)
+    for name, expected in (("osc_ok_on", 1), ("osc_ok_off", 0), ("osc_ok_restart", 0),
+                           ("osc_ok_later", 1)):
+        if got.get(name) != expected:
+            raise Failure(f"{name} = {got.get(name)}, expected {expected}")
+    if not got["amplitude_on_v"] > 0.5:
+        raise Failure(f"amplitude {got['amplitude_on_v']} V before the power-down, not steady")
+    near("amplitude after 500 us with en low", got["amplitude_off_v"],
+         got["amplitude_on_v"] * math.exp(-60 * 500e-6 / (2 * 16.5e-3)), 0.001)
+    near("amplitude as en rises", got["amplitude_restart_v"], got["amplitude_off_v"], 1e-9)
+    near("amplitude after 50 ms with en low", got["amplitude_floor_v"], 1e-6, 1e-9)
+    edges = [line.split()[1] for line in lines if line.startswith("flag ")]
+    if edges != ["1", "0", "1", "0"]:
+        raise Failure(f"flag edges {edges}, expected a rise, the fall with en, a rise and a fall")
+
+
+@test
 def flag_hysteresis():
     lines = icarus(MODEL_CASES / "envelope_tb.sv", KNOWN, "+mode=hysteresis")
     edges = [line.split() for line in lines if line.startswith("flag ")]

@@ -10,7 +10,7 @@ module gm_tb;
   real scale;
   real amplitudes [0:5] = '{0.016, 0.032, 0.064, 0.128, 0.1, 0.3};
 
-  luano_model model (.code(code), .osc_ok(osc_ok));
+  luano_model model (.code(code), .en(1'b1), .osc_ok(osc_ok));
 
   initial begin
     c = 16;

@@ -7,7 +7,7 @@ module network_tb;
   logic osc_ok;
   real gm, cm, g1, c1, g2, c2, gx, cx;
 
-  luano_model model (.code(code), .osc_ok(osc_ok));
+  luano_model model (.code(code), .en(1'b1), .osc_ok(osc_ok));
 
   initial begin
     gm = 0.0; cm = 0.0; g1 = 0.0; c1 = 0.0; g2 = 0.0; c2 = 0.0; gx = 0.0; cx = 0.0;
