@@ -1,43 +1,66 @@
 module trim (
     input  logic        TCLK,
     input  logic        RST_N,
+    input  logic        EN,
     input  logic        TEST,
     input  logic        START,
     input  logic [15:0] SETTLE,
     input  logic [4:0]  MARGIN,
+    input  logic [15:0] HOLD,
     input  logic        OSC_OK,
     input  logic [4:0]  TRIM,
     input  logic        LOAD,
     output logic [4:0]  CODE,
     output logic        DONE,
-    output logic        FAIL
+    output logic        FAIL,
+    output logic        BOOST
 );
 
   typedef enum logic [1:0] {IDLE, SETTLING, READING} state_t;
 
   localparam logic [4:0] RESET_CODE = 5'd16;
   localparam logic [4:0] FULL_SCALE = 5'd31;
+  localparam logic [1:0] LAST_REARM = 2'd3;
 
   state_t      state;
   logic [15:0] count;
+  logic [4:0]  trimmed;
   logic [4:0]  lowest;
   logic        start_seen;
   logic        flag_meta, flag_sync;
+  logic        enable_meta, enable_sync;
+
+  logic [15:0] held;
+  logic [1:0]  rearms;
+  logic        locked;
+  logic        test_seen, boost_on;
+  logic        flag_last, flag_earlier, enable_last;
 
   logic [5:0]  sum;
   logic [4:0]  result;
   logic        start_pulse;
+  logic [15:0] held_next;
+  logic        hold_met;
+  logic        enable_rise;
+  logic        flag_fall;
 
-  // osc_ok comes from the analog comparator, asynchronous to tclk
+  // osc_ok and en are asynchronous to tclk
   always_ff @(posedge TCLK or negedge RST_N) begin
     if (!RST_N) begin
-      flag_meta <= 1'b0;
-      flag_sync <= 1'b0;
+      flag_meta   <= 1'b0;
+      flag_sync   <= 1'b0;
+      enable_meta <= 1'b0;
+      enable_sync <= 1'b0;
     end else begin
-      flag_meta <= OSC_OK;
-      flag_sync <= flag_meta;
+      flag_meta   <= OSC_OK;
+      flag_sync   <= flag_meta;
+      enable_meta <= EN;
+      enable_sync <= enable_meta;
     end
   end
+
+  // the boost forces every bit high, so no bit of CODE glitches as it starts or ends
+  assign CODE = trimmed | {5{BOOST}};
 
   // margin added with saturation at full scale
   assign sum = {1'b0, lowest} + {1'b0, MARGIN};
@@ -45,12 +68,25 @@ module trim (
 
   assign start_pulse = START && !start_seen;
 
-  // the flag is read one cycle after the count runs out, so that the synchroniser's first
-  // stage sampled it SETTLE cycles after the code changed
+  // HOLD is compared with the count, never loaded into it, so its pins reach one register
+  // through logic and need few hold buffers. held stops at the hand-over, at most at HOLD, so
+  // held_next never wraps
+  assign held_next = held + 16'd1;
+  assign hold_met = held_next >= HOLD;
+
+  // the flag and en are synchronised separately, so the flag may be seen low one cycle
+  // before en when en falls. a fall is acted on a cycle late, so that it then meets
+  // enable_sync already low and does not count as a failed hand-over. a fall seen in test
+  // mode is dropped, so code holds when test falls
+  assign enable_rise = enable_sync && !enable_last;
+  assign flag_fall = flag_earlier && !flag_last;
+
+  // drive-margin search, test mode only. the flag is read one cycle after the count runs
+  // out, so that the synchroniser's first stage sampled it SETTLE cycles after the code changed
   always_ff @(posedge TCLK or negedge RST_N) begin
     if (!RST_N) begin
       state      <= IDLE;
-      CODE       <= RESET_CODE;
+      trimmed    <= RESET_CODE;
       DONE       <= 1'b0;
       FAIL       <= 1'b0;
       count      <= '0;
@@ -61,21 +97,21 @@ module trim (
 
       case (state)
         IDLE: begin
-          if (TEST && start_pulse) begin
-            state  <= SETTLING;
-            CODE   <= FULL_SCALE;
-            lowest <= FULL_SCALE;
-            count  <= SETTLE;
-            DONE   <= 1'b0;
-            FAIL   <= 1'b0;
+          if (TEST && enable_sync && start_pulse) begin
+            state   <= SETTLING;
+            trimmed <= FULL_SCALE;
+            lowest  <= FULL_SCALE;
+            count   <= SETTLE;
+            DONE    <= 1'b0;
+            FAIL    <= 1'b0;
           end else if (!TEST && LOAD) begin
-            CODE <= TRIM;
+            trimmed <= TRIM;
           end
         end
 
         SETTLING: begin
-          // code holds where it is if test falls mid-search
-          if (!TEST) begin
+          // code holds where it is if test or en falls mid-search
+          if (!TEST || !enable_sync) begin
             state <= IDLE;
           end else if (count != 0) begin
             count <= count - 16'd1;
@@ -85,32 +121,75 @@ module trim (
         end
 
         READING: begin
-          if (!TEST) begin
+          if (!TEST || !enable_sync) begin
             state <= IDLE;
           end else if (flag_sync) begin
-            lowest <= CODE;
-            if (CODE == 0) begin
-              state <= IDLE;
-              CODE  <= MARGIN;
-              DONE  <= 1'b1;
+            lowest <= trimmed;
+            if (trimmed == 0) begin
+              state   <= IDLE;
+              trimmed <= MARGIN;
+              DONE    <= 1'b1;
             end else begin
-              state <= SETTLING;
-              CODE  <= CODE - 5'd1;
-              count <= SETTLE;
+              state   <= SETTLING;
+              trimmed <= trimmed - 5'd1;
+              count   <= SETTLE;
             end
-          end else if (CODE == FULL_SCALE) begin
+          end else if (trimmed == FULL_SCALE) begin
             state <= IDLE;
             DONE  <= 1'b1;
             FAIL  <= 1'b1;
           end else begin
-            state <= IDLE;
-            CODE  <= result;
-            DONE  <= 1'b1;
+            state   <= IDLE;
+            trimmed <= result;
+            DONE    <= 1'b1;
           end
         end
 
         default: state <= IDLE;
       endcase
+    end
+  end
+
+  // start-up boost, functional mode only: code 31 from en rising until the flag has been
+  // high for HOLD cycles, re-armed when the flag falls after a hand-over
+  always_ff @(posedge TCLK or negedge RST_N) begin
+    if (!RST_N) begin
+      BOOST        <= 1'b0;
+      locked       <= 1'b0;
+      rearms       <= '0;
+      held         <= '0;
+      test_seen    <= 1'b0;
+      boost_on     <= 1'b0;
+      flag_last    <= 1'b0;
+      flag_earlier <= 1'b0;
+      enable_last  <= 1'b0;
+    end else begin
+      // test and the zero test of hold reach the boost through registers, for the same reason
+      test_seen    <= TEST;
+      boost_on     <= |HOLD;
+      flag_last    <= flag_sync && !test_seen;
+      flag_earlier <= flag_last && !test_seen;
+      enable_last  <= enable_sync;
+
+      if (test_seen || !enable_sync || !boost_on) begin
+        BOOST  <= 1'b0;
+        locked <= 1'b0;
+        rearms <= '0;
+      end else if (enable_rise) begin
+        BOOST <= 1'b1;
+        held  <= '0;
+      end else if (locked) begin
+        BOOST <= 1'b1;
+      end else if (BOOST) begin
+        held <= flag_sync ? held_next : '0;
+        if (flag_sync && hold_met) BOOST <= 1'b0;
+      end else if (flag_fall) begin
+        // the last re-arm holds code 31 until en rises again or reset
+        BOOST  <= 1'b1;
+        held   <= '0;
+        rearms <= rearms + 2'd1;
+        if (rearms == LAST_REARM - 2'd1) locked <= 1'b1;
+      end
     end
   end
 

@@ -64,6 +64,21 @@ def wrong_expectation(work):
     return problems
 
 
+def wrong_boost_expectation(work):
+    bench = edited(BENCHES / "logic_tb.sv", work, "logic_tb.sv",
+                   "code_changes == 0 && code === 5'd16", "code_changes == 0 && code === 5'd17")
+    code, output = runner(work, "--bench", str(bench))
+    problems = []
+    if code != 0:
+        problems.append(f"the run stopped with status {code}")
+    if not re.search(r"^failures = 1\s*$", output, re.M):
+        problems.append("failures is not 1")
+    failed = re.findall(r"^case (\S+):.*, FAIL", output, re.M)
+    if failed != ["hold0_no_boost"]:
+        problems.append(f"failed cases {failed}, expected hold0_no_boost alone")
+    return problems
+
+
 def reset_left_out(work):
     rtl = edited(ROOT / "rtl" / "trim.sv", work, "trim.sv",
                  "      DONE       <= 1'b0;\n      FAIL       <= 1'b0;\n      count",
@@ -71,6 +86,17 @@ def reset_left_out(work):
     code, output = simulate("logic_reset", [rtl, BENCHES / "logic_reset.sv"], work)
     if code != 0 or not re.search(r"^unknown_outputs = 1\s*$", output, re.M):
         return [f"a done without reset does not give unknown_outputs = 1 (status {code})"]
+    return []
+
+
+def boost_reset_left_out(work):
+    # boost unknown forces CODE's four low bits unknown too, since the reset code 16 has them at 0
+    rtl = edited(ROOT / "rtl" / "trim.sv", work, "trim.sv",
+                 "      BOOST        <= 1'b0;\n      locked       <= 1'b0;",
+                 "      locked       <= 1'b0;")
+    code, output = simulate("logic_reset", [rtl, BENCHES / "logic_reset.sv"], work)
+    if code != 0 or not re.search(r"^unknown_outputs = 5\s*$", output, re.M):
+        return [f"a boost without reset does not give unknown_outputs = 5 (status {code})"]
     return []
 
 
@@ -102,7 +128,9 @@ def unfinished(work):
 CASES_RUN = {
     "logic_check_known": check_functions,
     "logic_wrong_expectation": wrong_expectation,
+    "logic_wrong_boost_expectation": wrong_boost_expectation,
     "logic_reset_left_out": reset_left_out,
+    "logic_boost_reset_left_out": boost_reset_left_out,
     "logic_missing_params": missing_params,
     "logic_garbled_params": garbled_params,
     "logic_unfinished": unfinished,
