@@ -399,3 +399,20 @@ Crossing runs
 **Mirror at ff, 85 C, 1.6 V.** With the input node 0.15 V below VDD and a low VSG on M1 at code
 0, Ms1 had only 0.14 V of VSD, and the gain error was 2.0% at code 0 (0.28% from code 16 up).
 The rebuilt mirror reads 0.18% there (entries above), and the case is a row of its own.
+
+Trim logic
+----------
+
+**The boost's registers ran the hold repair out of buffers.** With the start-up boost the block
+grew from 33 to 59 registers, and the flow stopped at clock tree synthesis with RSZ-0060
+(maximum buffer count reached) after 116 hold buffers, hold still 0.23 ns short. Every
+register-to-register path at the fast corner was short of the 0.25 ns clock uncertainty and the
+0.1 ns repair margin, since a flop's clock-to-output delay there is about 0.19 ns, so the
+repair needed a buffer at almost every register. Comparing HOLD with an up-counter instead of
+loading it into a down-counter, and taking TEST and the zero test of HOLD into the boost
+through registers of their own (61 registers in all), cut the pin-fed endpoints but still
+stopped at 106 buffers. The uncertainty was then split by its cause: the tester's jitter stays
+as 0.25 ns of setup uncertainty, its edge placement is a minimum delay of -0.25 ns at every
+tester pin, and a hold check between registers keeps 0.05 ns. The pins' hold checks are 0.05 ns
+stricter than before. The routed block then needed 74 hold buffers and closed with 0.117 ns of
+hold slack at the fast corner.

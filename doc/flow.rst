@@ -21,7 +21,7 @@ Setting                     Value
 =========================== ======================================================================
 platform                    sky130hd, RTL read by Yosys's slang frontend
 corners (CORNERS)           slow: sky130_fd_sc_hd__ss_n40C_1v60, fast: sky130_fd_sc_hd__ff_n40C_1v95
-die and core                90 x 90 um die, 70 x 70 um core
+die and core                110 x 110 um die, 90 x 90 um core
 placement density           0.65
 HOLD_SLACK_MARGIN           0.1 ns
 SETUP_SLACK_MARGIN          0 ns
@@ -44,29 +44,36 @@ TCLK is constrained at 20 ns (50 MHz), a usual rate for a production tester's di
 search itself needs far less, because each step waits a settle count of thousands of cycles, so
 a slower tester clock only adds margin.
 
+The tester's timing error enters in two places. Its jitter shortens a cycle, so it is setup
+uncertainty on TCLK (0.25 ns). Its edge placement moves the pins against the clock edge, so it
+is a minimum delay of -0.25 ns on every tester input and output. A hold check between two
+registers launches and captures on the same edge, where neither applies, and it keeps only
+0.05 ns of uncertainty for the clock tree's estimate.
+
 ==================================== ==========================================================
 Ports                                Constraint and reason
 ==================================== ==========================================================
-TCLK                                 clock of 20 ns with 0.25 ns uncertainty for the tester's
-                                     jitter and edge placement, propagated after the clock tree
-TEST, START, SETTLE, MARGIN, TRIM,   input delay of 8 ns (40% of the period) at most and 0 ns
-LOAD, RST_N                          at least, because the tester drives them from the TCLK
-                                     edge it sends. The minimum of 0 ns is what costs the hold
-                                     buffers. RST_N is timed for recovery and removal.
-OSC_OK                               input delay of 0 ns, and a false path to the first
-                                     synchroniser stage (flag_meta) only
-CODE, DONE, FAIL                     output delay of 8 ns at most and 0 ns at least for the
+TCLK                                 clock of 20 ns with 0.25 ns setup and 0.05 ns hold
+                                     uncertainty, propagated after the clock tree
+TEST, START, SETTLE, MARGIN, HOLD,   input delay of 8 ns (40% of the period) at most and
+TRIM, LOAD, RST_N                    -0.25 ns at least, because the tester drives them from
+                                     the TCLK edge it sends, placed within 0.25 ns. The
+                                     minimum is what costs the hold buffers. RST_N is timed
+                                     for recovery and removal.
+OSC_OK, EN                           input delay of 0 ns, and a false path to each pin's first
+                                     synchroniser stage (flag_meta, enable_meta) only
+CODE, DONE, FAIL, BOOST              output delay of 8 ns at most and -0.25 ns at least for the
                                      tester's strobe, and 50 fF of load for the wire to the DAC
                                      and the output pad
 every input                          driven by sky130_fd_sc_hd__buf_2
 every path                           derate of 1.05 late and 0.95 early (set_timing_derate)
 ==================================== ==========================================================
 
-OSC_OK comes from the analog comparator and has no timing relation to TCLK. Its path to the
-first synchroniser stage is cut, and the second stage is given a full period for the first to
-resolve. The exception names that stage alone, so any other load of OSC_OK would still be
-timed as a tester input. The SDC stops with an error unless exactly one first stage
-(``flag_meta*``) is found.
+OSC_OK comes from the analog comparator and EN from the microcontroller, and neither has a
+timing relation to TCLK. The path from each to its first synchroniser stage is cut, and the
+second stage is given a full period for the first to resolve. Each exception names that stage
+alone, so any other load of the pin would still be timed as a tester input. The SDC stops with
+an error unless exactly one first stage (``flag_meta*``, ``enable_meta*``) is found for each.
 
 Timing and violation figures
 ----------------------------
@@ -94,32 +101,33 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/luano.toml flow --corner tt`` on the RTL with
-the 16-bit settle counter and its read state, on the machine's 8 cores with NUM_CORES = 4.
+the start-up boost, on the machine's 8 cores with NUM_CORES = 4 and other simulations running.
 
 ================================= ==================================
 Figure                            Value
 ================================= ==================================
-setup slack, slow                 4.402 ns
-hold slack, slow                  0.506 ns
-setup slack, fast                 9.608 ns
-hold slack, fast                  0.115 ns
+setup slack, slow                 3.534 ns
+hold slack, slow                  0.637 ns
+setup slack, fast                 9.306 ns
+hold slack, fast                  0.117 ns
 router DRC violations             0
 antenna violations                0
 slew, capacitance, fanout         0
-cells (taps included, fill not)   410, of which 81 hold buffers and 67 taps
-cell area                         3518 um2, 74.5% of the core
-wall time                         86 s
-CPU time                          146 s
+cells (taps included, fill not)   623, of which 74 hold buffers, 55 input buffers, 102 taps
+                                  and 61 registers
+cell area                         5368 um2, 68.8% of the core
+wall time                         99 s
+CPU time                          164 s
 ================================= ==================================
 
-The worst setup path runs from MARGIN through the saturating adder into the CODE register,
-after 8 ns of input delay. With the earlier counter, which loaded SETTLE + 1 through a ripple
-of half adders, the worst path ran from SETTLE into the count register and left 0.528 ns; the
-counter now loads SETTLE itself and the read takes one more state, with the same timing at
-the pins. The hold buffers are there because the
-tester inputs may change at the clock edge itself (0 ns minimum input delay) while the clock
-reaches the registers through the tree 0.25 ns later at the fast corner and 0.7 ns later at
-the slow one.
+The worst setup path runs from MARGIN through the saturating adder into the trimmed code
+register, after 8 ns of input delay. It lost 0.87 ns against the search alone (4.40 ns), because
+the register's next value now also depends on the synchronised EN. The hold buffers are there
+because the tester inputs may change up to 0.25 ns before the clock edge, while the clock
+reaches the registers through the tree about 0.3 ns later at the fast corner and 0.9 ns later
+at the slow one. The boost's registers take TEST and the test of HOLD against zero through
+registers of their own, and HOLD is compared with the hold count rather than loaded into it,
+so few of them see a tester pin.
 
 Layout picture
 --------------

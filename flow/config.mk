@@ -13,8 +13,8 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export DIE_AREA = 0 0 90 90
-export CORE_AREA = 10 10 80 80
+export DIE_AREA = 0 0 110 110
+export CORE_AREA = 10 10 100 100
 export PLACE_DENSITY = 0.65
 
 export HOLD_SLACK_MARGIN = 0.1

@@ -1,28 +1,35 @@
 current_design trim
 
-# tester clock, 50 MHz
+# tester clock, 50 MHz. The tester's jitter shortens a cycle, so it is setup
+# uncertainty. Its edge placement moves the pins against the clock, so it is
+# a negative minimum delay at the pins. Hold between registers keeps only a
+# small uncertainty for the clock tree's estimate.
 set period 20.0
+set placement 0.25
 create_clock -name tclk -period $period [get_ports TCLK]
-set_clock_uncertainty 0.25 [get_clocks tclk]
+set_clock_uncertainty -setup 0.25 [get_clocks tclk]
+set_clock_uncertainty -hold 0.05 [get_clocks tclk]
 
 # tester drive and strobe
-set tester_inputs [get_ports {TEST START SETTLE[*] MARGIN[*] TRIM[*] LOAD RST_N}]
+set tester_inputs [get_ports {TEST START SETTLE[*] MARGIN[*] HOLD[*] TRIM[*] LOAD RST_N}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_input_delay -max [expr {0.4 * $period}] -clock tclk $tester_inputs
-set_input_delay -min 0.0 -clock tclk $tester_inputs
+set_input_delay -min [expr {-$placement}] -clock tclk $tester_inputs
 set_output_delay -max [expr {0.4 * $period}] -clock tclk [all_outputs]
-set_output_delay -min 0.0 -clock tclk [all_outputs]
+set_output_delay -min [expr {-$placement}] -clock tclk [all_outputs]
 set_load 0.05 [all_outputs]
 
-# OSC_OK has no timing relation to TCLK. It is cut to the first synchroniser
-# stage only, so the second stage gets a full period to resolve, and any other
-# load of OSC_OK is still timed as a tester input.
-set sync_first [get_cells flag_meta*]
-if {[llength $sync_first] != 1} {
-  error "expected one first synchroniser stage (flag_meta), found [llength $sync_first]"
+# OSC_OK and EN have no timing relation to TCLK. Each is cut to its first
+# synchroniser stage only, so the second stage gets a full period to resolve, and
+# any other load of the pin is still timed as a tester input.
+foreach {pin stage} {OSC_OK flag_meta EN enable_meta} {
+  set sync_first [get_cells ${stage}*]
+  if {[llength $sync_first] != 1} {
+    error "expected one first synchroniser stage ($stage), found [llength $sync_first]"
+  }
+  set_input_delay 0.0 -clock tclk [get_ports $pin]
+  set_false_path -from [get_ports $pin] -to $sync_first
 }
-set_input_delay 0.0 -clock tclk [get_ports OSC_OK]
-set_false_path -from [get_ports OSC_OK] -to $sync_first
 
 # 5% on-chip variation at both corners, seen by the flow's repairs
 set_timing_derate -early 0.95
