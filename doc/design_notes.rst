@@ -411,8 +411,7 @@ register-to-register path at the fast corner was short of the 0.25 ns clock unce
 repair needed a buffer at almost every register. Comparing HOLD with an up-counter instead of
 loading it into a down-counter, and taking TEST and the zero test of HOLD into the boost
 through registers of their own (61 registers in all), cut the pin-fed endpoints but still
-stopped at 106 buffers. The uncertainty was then split by its cause: the tester's jitter stays
-as 0.25 ns of setup uncertainty, its edge placement is a minimum delay of -0.25 ns at every
-tester pin, and a hold check between registers keeps 0.05 ns. The pins' hold checks are 0.05 ns
-stricter than before. The routed block then needed 74 hold buffers and closed with 0.117 ns of
-hold slack at the fast corner.
+stopped at 106 buffers. The repair's own margin (HOLD_SLACK_MARGIN) was then set to 0, with
+the 0.25 ns clock uncertainty kept for setup and hold and a minimum delay of -0.25 ns at every
+tester pin for its edge placement, so no check was eased. The routed block then needed 82 hold
+buffers and closed with 0.029 ns of hold slack at the fast corner.

@@ -44,17 +44,17 @@ TCLK is constrained at 20 ns (50 MHz), a usual rate for a production tester's di
 search itself needs far less, because each step waits a settle count of thousands of cycles, so
 a slower tester clock only adds margin.
 
-The tester's timing error enters in two places. Its jitter shortens a cycle, so it is setup
-uncertainty on TCLK (0.25 ns). Its edge placement moves the pins against the clock edge, so it
-is a minimum delay of -0.25 ns on every tester input and output. A hold check between two
-registers launches and captures on the same edge, where neither applies, and it keeps only
-0.05 ns of uncertainty for the clock tree's estimate.
+The tester's timing error enters in two places. TCLK carries 0.25 ns of uncertainty for setup
+and hold. The tester's edge placement also moves the pins against the clock edge, so it is a
+minimum delay of -0.25 ns on every tester input and output. The flow's hold repair works to
+zero slack (HOLD_SLACK_MARGIN = 0), because with a margin of 0.1 ns on top of the uncertainty
+it ran out of buffers (see the design notes).
 
 ==================================== ==========================================================
 Ports                                Constraint and reason
 ==================================== ==========================================================
-TCLK                                 clock of 20 ns with 0.25 ns setup and 0.05 ns hold
-                                     uncertainty, propagated after the clock tree
+TCLK                                 clock of 20 ns with 0.25 ns of uncertainty, propagated
+                                     after the clock tree
 TEST, START, SETTLE, MARGIN, HOLD,   input delay of 8 ns (40% of the period) at most and
 TRIM, LOAD, RST_N                    -0.25 ns at least, because the tester drives them from
                                      the TCLK edge it sends, placed within 0.25 ns. The
@@ -107,17 +107,16 @@ the start-up boost, on the machine's 8 cores with NUM_CORES = 4 and other simula
 Figure                            Value
 ================================= ==================================
 setup slack, slow                 3.534 ns
-hold slack, slow                  0.637 ns
-setup slack, fast                 9.306 ns
-hold slack, fast                  0.117 ns
+hold slack, slow                  0.673 ns
+setup slack, fast                 9.170 ns
+hold slack, fast                  0.029 ns
 router DRC violations             0
 antenna violations                0
 slew, capacitance, fanout         0
-cells (taps included, fill not)   623, of which 74 hold buffers, 55 input buffers, 102 taps
-                                  and 61 registers
-cell area                         5368 um2, 68.8% of the core
-wall time                         99 s
-CPU time                          164 s
+cells (taps included, fill not)   631, of which 82 hold buffers and 61 registers
+cell area                         5448 um2, 69.8% of the core
+wall time                         115 s
+CPU time                          192 s
 ================================= ==================================
 
 The worst setup path runs from MARGIN through the saturating adder into the trimmed code

@@ -17,6 +17,6 @@ export DIE_AREA = 0 0 110 110
 export CORE_AREA = 10 10 100 100
 export PLACE_DENSITY = 0.65
 
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.0
 export SETUP_SLACK_MARGIN = 0.0
 export OR_SEED = 1

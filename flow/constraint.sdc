@@ -1,14 +1,12 @@
 current_design trim
 
-# tester clock, 50 MHz. The tester's jitter shortens a cycle, so it is setup
-# uncertainty. Its edge placement moves the pins against the clock, so it is
-# a negative minimum delay at the pins. Hold between registers keeps only a
-# small uncertainty for the clock tree's estimate.
+# tester clock, 50 MHz, with 0.25 ns of uncertainty for setup and hold. The
+# tester's edge placement also moves the pins against the clock, so it is a
+# negative minimum delay at the pins.
 set period 20.0
 set placement 0.25
 create_clock -name tclk -period $period [get_ports TCLK]
-set_clock_uncertainty -setup 0.25 [get_clocks tclk]
-set_clock_uncertainty -hold 0.05 [get_clocks tclk]
+set_clock_uncertainty 0.25 [get_clocks tclk]
 
 # tester drive and strobe
 set tester_inputs [get_ports {TEST START SETTLE[*] MARGIN[*] HOLD[*] TRIM[*] LOAD RST_N}]
