@@ -83,6 +83,8 @@ logic_check.sv and logic_reset.sv) in Icarus, each case on copies in a temporary
 | logic_reset_left_out | a trim whose DONE is left out of the reset gives unknown_outputs = 1 |
 | logic_missing_params, logic_garbled_params | a missing parameter file, or one with a value that is not a number, fails the run and prints no failures figure |
 | logic_unfinished | a bench that stops before its figures fails the run |
+| logic_wrong_boost_expectation | a bench expecting code 17 in the hold0_no_boost case counts exactly one failure |
+| logic_boost_reset_left_out | BOOST left out of the reset gives unknown_outputs = 5 |
 
 `python3 tests/flow_figures_test.py` checks flow/run_flow.py and flow/timing.tcl on the files
 in cases/flow/. A case named in cases/misses.txt (as flow_NAME) is reported as a miss.
@@ -125,4 +127,5 @@ cases/misses.txt under its name.
 | model_deck_amplifier | the amplifier run's gm + gds against the slope of its own current over gate voltage |
 | model_bench_without_environment | the bench stops without its netlist and prints no figure |
 | model_record_unseen_run | the unseen-crystal record of a good run, of a failed one and of one without its figure; numbers with ngspice scale suffixes |
+| model_power_down | with en low the envelope decays as exp(-ESR t/(2 Lm)) within 0.1% over 500 steps, OSC_OK falls at once, the amplitude carries on when en rises, and it stops at the floor after 50 ms |
 
