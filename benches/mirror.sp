@@ -39,7 +39,7 @@ xrep_m1 rep_iin rep_gl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=2 nf=32 ad=92
 xrep_m2 rep_x rep_gl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=2 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9
 xrep_m3 rep_out vc rep_x vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.2
 xrep_ib rep_sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=6.2 l=8 nf=4 ad=0.899 as=1.349 pd=7.36 ps=11.04
-xrep_copy rep_sink rep_nr 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrep_copy rep_sink rep_nr 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 btemp temp 0 v = temper
 
 .save i(vout) i(vsense) v(iin) v(gl) v(out) v(vb) v(vc) v(temp)
