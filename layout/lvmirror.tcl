@@ -29,9 +29,9 @@ proc via2 {x y} {
 }
 
 # generator offsets: diffusion above the ring's bottom line, gate pads below the diffusion
-array set diff_offset {pfet_01v8_lvt 0.835 nfet_01v8 0.785}
-array set pad_low {pfet_01v8_lvt 0.435 nfet_01v8 0.39}
-array set pad_high {pfet_01v8_lvt 0.205 nfet_01v8 0.16}
+array set diff_offset {pfet_01v8_lvt 0.835 pfet_01v8 0.835 nfet_01v8 0.785}
+array set pad_low {pfet_01v8_lvt 0.435 pfet_01v8 0.435 nfet_01v8 0.39}
+array set pad_high {pfet_01v8_lvt 0.205 pfet_01v8 0.205 nfet_01v8 0.16}
 
 set gap 2.0
 set left 4.0
@@ -94,7 +94,7 @@ proc place_row {specs y ring} {
 proc local_nets {inst} {
     set cols [dict get $inst cols]
     if {[dict get $inst dev] eq "res"} { set cols [lrange $cols 1 1] }
-    return [lsearch -all -inline -not -exact [lsort -unique $cols] [dict get $inst ring]]
+    return [lsearch -all -inline -not -regexp [lsort -unique $cols] "^([dict get $inst ring]|~)\$"]
 }
 
 # straps above each device, gate bar below, ring to the row's supply track
@@ -145,8 +145,9 @@ proc draw_row {row} {
         set pad_bottom [expr {$diff_bottom - $pad_low($dev)}]
         set pad_top [expr {$diff_bottom - $pad_high($dev)}]
 
-        # source and drain columns up to their straps
+        # source and drain columns up to their straps; the inner columns of a stack stay bare
         for {set c 0} {$c <= $nf} {incr c} {
+            if {[lindex $cols $c] eq "~"} { continue }
             set column [expr {$x0 + 0.455 + $c * $pitch}]
             set strap $track([lindex $cols $c])
             rect metal1 $column [expr {$diff_top - 0.1}] [expr {$column + 0.23}] $strap
@@ -214,53 +215,61 @@ proc alternating {nf source drain gate} {
     return [list $cols [lrepeat $nf $gate]]
 }
 
+# fingers in series on one diffusion, bottom net first
+proc stack {nf bottom top gate} {
+    return [list [concat [list $bottom] [lrepeat [expr {$nf - 1}] ~] [list $top]] [lrepeat $nf $gate]]
+}
+
 proc mos {name dev w l terminals} { return [concat [list $name $dev $w $l] $terminals] }
 
-# nmos: cascode bypass and resistors, then the ib sinks (abba), quarter sinks, start-up and iin/4 copies
+# nmos: the cascode bypass, the resistors, the start-up devices and the iin/16 copies in the
+# lower row; the ib sinks (abba) and the m5 and m6 stacks side by side in the upper
+set copies [paired {R5 R R6} VSS {R5 b R nr R6 LCA} {R5 nr R nr R6 nr}]
 set nmos_low [list \
-    [mos cbypass nfet_01v8 8 16 [list [lrepeat 5 VSS] [lrepeat 4 LCA]]] \
+    [mos cbypass nfet_01v8 16 16 [list [lrepeat 3 VSS] [lrepeat 2 LCA]]] \
     [list r1 res 0.35 10 {LGB sg} {}] \
-    [list r2 res 0.35 10 {y2 LVA} {}]]
-
-set sinks [paired {A B B A} VSS {A sg B LVA} {A VBN B VBN}]
-set copies [paired {R5 R R6 D} VSS {R5 b R nr R6 LCA D det} {R5 nr R nr R6 nr D nr}]
-set nmos_high [list \
-    [mos mb nfet_01v8 1.55 8 $sinks] \
-    [mos mb41 nfet_01v8 1.55 8 {{VSS s41} VBN}] \
-    [mos mb5 nfet_01v8 1.55 8 {{VSS b} VBN}] \
-    [mos mb61 nfet_01v8 1.55 8 {{VSS s61} VBN}] \
+    [list r2 res 0.35 10 {y2 LVA} {}] \
+    [mos mb41 nfet_01v8 1.55 8 [stack 4 VSS s41 VBN]] \
+    [mos mr nfet_01v8 2 2 $copies] \
+    [mos mdet nfet_01v8 1 2 {{VSS det} nr}] \
     [mos mst nfet_01v8 0.42 4 {{VSS st} VBN}] \
     [mos msw nfet_01v8 0.42 0.5 {{st LCA} det}] \
     [mos mst5 nfet_01v8 0.42 4 {{VSS st5} VBN}] \
-    [mos msw5 nfet_01v8 0.42 0.5 {{st5 b} det}] \
-    [mos mr nfet_01v8 4 1 $copies]]
+    [mos msw5 nfet_01v8 0.42 0.5 {{st5 b} det}]]
 
-# pmos: m1, m2 and m4 in one row, one pair of fingers per letter, mirrored about the centre
-set half {A B B A C A B B A B A A B C B A A B}
-set pattern [concat $half [lreverse $half]]
+set sinks [paired {A B B A} VSS {A sg B LVA} {A VBN B VBN}]
+set nmos_high [list \
+    [mos mb nfet_01v8 1.55 8 $sinks] \
+    [mos mb5 nfet_01v8 1.55 8 [stack 4 VSS b VBN]] \
+    [mos mb61 nfet_01v8 1.55 8 [stack 4 VSS s61 VBN]]]
+
+# pmos: m1, m2 and m4 in one row, one pair of fingers per letter, mirrored about m4 at the centre
+set half {A B B A B A A B A B B A B A A B}
+set pattern [concat $half C [lreverse $half]]
 set mirror [paired $pattern VDD {A IIN B x C d4} {A LGB B LGB C LGB}]
 set pmos_low [list [mos m12 pfet_01v8_lvt 20 2 $mirror]]
 
 set pmos_mid [list \
-    [mos ms42 pfet_01v8_lvt 20 1 [alternating 10 d4 nr LCB]] \
-    [mos ms62 pfet_01v8_lvt 20 1 [alternating 10 d6 LCA LCA]] \
+    [mos ms42 pfet_01v8_lvt 10 1 [alternating 5 d4 nr LCB]] \
+    [mos ms62 pfet_01v8_lvt 10 1 [alternating 5 d6 LCA LCA]] \
     [mos ms1a pfet_01v8_lvt 20 2 [alternating 8 IIN LGA LVB]] \
     [mos ms2a pfet_01v8_lvt 20 2 [alternating 8 x y2 LVA]] \
     [mos ms2b pfet_01v8_lvt 20 2 [alternating 8 x y2 LVA]] \
     [mos ms1b pfet_01v8_lvt 20 2 [alternating 8 IIN LGA LVB]] \
     [mos m3 pfet_01v8_lvt 20 1 [alternating 40 x IOUT LCB]]]
 
-# m5 and m6 cross-coupled in two rows; fingers under 20 um keep every diffusion near a tap
+# m5 and m6 split in halves, in the order a b b a; the enable pull-ups are standard vt
 set pmos_top [list \
-    [mos m5a pfet_01v8_lvt 16 8 [alternating 8 VDD b b]] \
-    [mos m6a pfet_01v8_lvt 18.5 8 [alternating 8 VDD d6 b]] \
+    [mos m5a pfet_01v8_lvt 16 8 [alternating 2 VDD b b]] \
+    [mos m6a pfet_01v8_lvt 18.5 8 [alternating 2 VDD d6 b]] \
+    [mos m6b pfet_01v8_lvt 18.5 8 [alternating 2 VDD d6 b]] \
+    [mos m5b pfet_01v8_lvt 16 8 [alternating 2 VDD b b]] \
     [mos mpull pfet_01v8_lvt 1 8 [alternating 1 VDD det b]] \
-    [mos ms41 pfet_01v8_lvt 20 2 [alternating 4 d4 s41 s41]]]
-
-set pmos_cap [list \
-    [mos m6b pfet_01v8_lvt 18.5 8 [alternating 8 VDD d6 b]] \
-    [mos m5b pfet_01v8_lvt 16 8 [alternating 8 VDD b b]] \
-    [mos ms61 pfet_01v8_lvt 20 2 [alternating 4 d6 s61 s61]]]
+    [mos ms41 pfet_01v8_lvt 20 2 [alternating 1 d4 s41 s41]] \
+    [mos ms61 pfet_01v8_lvt 20 2 [alternating 1 d6 s61 s61]] \
+    [mos moff_gate pfet_01v8 0.42 0.5 [alternating 1 VDD LGB EN]] \
+    [mos moff_cascode pfet_01v8 0.42 0.5 [alternating 1 VDD LCB EN]] \
+    [mos moff_diode pfet_01v8 0.42 0.5 [alternating 1 VDD b EN]]]
 
 # nmos rows, routing channel, pmos rows
 set y 0.0
@@ -268,10 +277,10 @@ foreach specs [list $nmos_low $nmos_high] {
     set y [expr {[draw_row [place_row $specs $y VSS]] + $gap}]
 }
 
-set nets {VDD VSS IIN IOUT VBN LGA LGB LVA LVB LCA LCB x y2 sg d4 s41 nr b d6 s61 det st st5}
+set nets {VDD VSS IIN IOUT VBN LGA LGB LVA LVB LCA LCB EN x y2 sg d4 s41 nr b d6 s61 det st st5}
 set channel [expr {$y + 0.5}]
 set y [expr {$channel + [llength $nets] * 1.0 + 2.0}]
-foreach specs [list $pmos_low $pmos_mid $pmos_top $pmos_cap] {
+foreach specs [list $pmos_low $pmos_mid $pmos_top] {
     set row [place_row $specs $y VDD]
     set end [draw_row $row]
 
@@ -298,7 +307,7 @@ foreach v [lsort -real -index 0 $by_span] {
 }
 
 # channel tracks, port labels at the left edge
-set ports {VDD VSS IIN IOUT VBN LGA LGB LVA LVB LCA LCB}
+set ports {VDD VSS IIN IOUT VBN LGA LGB LVA LVB LCA LCB EN}
 foreach net $nets {
     set track_y [expr {$channel + 0.5 + [lsearch -exact $nets $net] * 1.0}]
     set xs [lsort -real $reach($net)]
