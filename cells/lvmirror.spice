@@ -43,7 +43,7 @@ xmb41b s41b VBN s41c VSS sky130_fd_pr__nfet_01v8 w=1.55 l=8 nf=1 ad=0.22475 as=0
 xmb41c s41c VBN s41d VSS sky130_fd_pr__nfet_01v8 w=1.55 l=8 nf=1 ad=0.22475 as=0.22475 pd=1.84 ps=1.84
 xmb41d s41d VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=8 nf=1 ad=0.22475 as=0.4495 pd=1.84 ps=3.68
 
-* iin/16 copies at l = 2, for the same area as the quarter-scale copies at l = 1
+* iin/16 copies at l = 2, which keeps 8 um2 of gate in each for matching
 xmr nr nr VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmr5 b nr VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmr6 LCA nr VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

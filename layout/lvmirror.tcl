@@ -222,8 +222,8 @@ proc stack {nf bottom top gate} {
 
 proc mos {name dev w l terminals} { return [concat [list $name $dev $w $l] $terminals] }
 
-# nmos: the cascode bypass, the resistors, the start-up devices and the iin/16 copies in the
-# lower row; the ib sinks (abba) and the m5 and m6 stacks side by side in the upper
+# nmos: the cascode bypass, the resistors, the ms41 stack, the iin/16 copies and the start-up
+# devices in the lower row; the ib sinks (abba) and the stacks of the m5 and m6 branches above
 set copies [paired {R5 R R6} VSS {R5 b R nr R6 LCA} {R5 nr R nr R6 nr}]
 set nmos_low [list \
     [mos cbypass nfet_01v8 16 16 [list [lrepeat 3 VSS] [lrepeat 2 LCA]]] \
