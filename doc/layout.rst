@@ -8,36 +8,50 @@ Mirror
 ------
 
 The mirror (lvmirror) is drawn by layout/lvmirror.tcl from the PDK's Magic device generators,
-and ``make layout`` writes build/layout/lvmirror.gds. The cell is 175.7 by 163.4 um
-(28,700 um2). Two NMOS rows sit at the bottom: the cascode gate bypass and the two poly
-resistors, then the Ib sinks, the quarter sinks, the start-up devices and the IIN/4 copies.
-Above them a routing channel holds one metal2 track for each of the 23 nets, and four PMOS rows
-share one N-well: M1, M2 and M4; Ms42, Ms62, the four halves of Ms1 and Ms2 and M3; M5a, M6a, the pull-up
-and Ms41; M6b, M5b and Ms61. Every device keeps the generator's guard ring (N-tap in the well,
-P-tap elsewhere), tied to a supply strap along its row. Source and drain columns rise in metal1
-to metal2 straps above each device, the gates of a device are joined by a metal1 bar below it,
-and each strap or bar reaches its net's channel track by a straight metal3 wire. The ports are
-labelled on metal2 at the left end of the channel, and the loop-break pairs stay two ports
-each.
+and ``make layout`` writes build/layout/lvmirror.gds. The cell is 162.8 by 137.5 um (22,370
+um2). Two NMOS rows sit at the bottom. The lower one holds the cascode gate bypass, the two poly
+resistors, the Ib/16 stack of Ms41, the IIN/16 copies, the start-up detector copy and the
+start-up devices, and the upper one holds the Ib sinks and the Ib/16 stacks in the M5 and M6
+branches. Above them a routing channel holds one metal2 track for each of the 24 nets, and three
+PMOS rows share one N-well: M1, M2 and M4; Ms42, Ms62, the two halves each of Ms1 and Ms2, and
+M3; the halves of M5 and M6, the start-up pull-up, Ms41, Ms61 and the three enable pull-ups.
+Every device keeps the generator's guard ring (N-tap in the well, P-tap elsewhere), tied to a
+supply strap along its row. Source and drain columns rise in metal1 to metal2 straps above each
+device, the gates of a device are joined by a metal1 bar below it, and each strap or bar reaches
+its net's channel track by a straight metal3 wire. The ports are labelled on metal2 at the left
+end of the channel, and the loop-break pairs stay two ports each.
 
-The matched groups are placed as follows (A, B and C name the devices in the order listed).
+.. image:: layout_lvmirror.png
+   :width: 60%
+
+The picture is drawn from the built GDS by layout/png.py (``make png``).
+
+The bias generator runs at one sixteenth of the mirror's scale, so several of its devices are a
+single finger or a few. The matched groups are placed as follows (A, B and C name the devices
+in the order listed).
 
 =================== ===============================================================================
 Devices             Arrangement
 =================== ===============================================================================
-M1, M2, M4          one row of 74 fingers of 20/2 um: 36 pairs around a shared drain in the order
-                    A B B A C A B B A B A A B C B A A B and its mirror image, a dummy at each end
-Ms1, Ms2            four instances of eight fingers in the order A B B A
+M1, M2, M4          one row of 68 fingers of 20/2 um: 33 pairs around a shared drain, M4's one pair
+                    at the centre with A B B A B A A B A B B A B A A B on its left and the mirror
+                    image on its right, a dummy at each end
+Ms1, Ms2            four instances of eight fingers of 20/2 um in the order A B B A
+Ms42, Ms62          five fingers of 10/1 um each, beside Ms1 and Ms2 in the row of M3
 xmb1, xmb2          one row of 1.55/8 um fingers: dummy, A A B B B B A A, dummy
-M5, M6              each split into two halves of eight fingers, cross-coupled over two rows
-IIN/4 copies        one row of 4/1 um fingers: dummy, then two fingers each of xmr5, xmr, xmr6 and
-                    xdet, then a dummy
+Ib/16 sinks         four 1.55/8 um fingers in series on one diffusion, whose inner columns are
+                    left unwired; xmb5 and xmb61, which set the M5 and M6 currents, side by side
+                    next to the Ib sinks
+M5, M6              each split into two halves of two fingers, in the order A B B A
+IIN/16 copies       one row of 2/2 um fingers: dummy, then two fingers each of xmr5, xmr and xmr6,
+                    then a dummy
 =================== ===============================================================================
 
-The dummies have gate, source and drain on their row's supply and drop out of LVS.
-M5 and M6 are split because fingers of 32 and 37 um leave the middle of the diffusion more
-than 15 um from a tap. doc/layout_lvmirror.png is drawn from the built GDS by ``make png``
-(layout/png.py).
+The dummies have gate, source and drain on their row's supply and drop out of LVS. The three
+enable pull-ups are standard-vt pfet_01v8 devices of 0.42/0.5 um at the right end of the top
+PMOS row, in the mirror's N-well. Each has its source on VDD, its gate on EN and its drain on
+the gate line (LGB), the cascode gate (LCB) or M5's diode (b). EN is the twelfth port, labelled
+on its channel track like the others.
 
 The figures below are from ``signoff run signoff/lvmirror.toml``, whose lvmirror bench drives
 IIN from 20 to 220 uA through a high-impedance source and holds the output at 0.5 V and at
@@ -47,10 +61,10 @@ VDD - 0.35 V.
 Check                              Result
 ================================== ===========================================================
 DRC (KLayout deck, Magic full)     no violation
-LVS                                29 devices and 11 ports match
-extracted netlist                  240 devices (every finger, dummies and resistors), 224
-                                   capacitors
-gain error, extracted              0.143% (tt), 0.170% (ss_hot), 0.347% (ss_cold), 0.120%
+LVS                                41 devices and 12 ports match
+extracted netlist                  203 devices (every finger, six dummies and two resistors),
+                                   277 capacitors
+gain error, extracted              0.141% (tt), 0.163% (ss_hot), 0.325% (ss_cold), 0.121%
                                    (ff_cold), against at most 1%
 ================================== ===========================================================
 
@@ -156,8 +170,8 @@ IREF and RGATE are separate ports, joined by a wire at the level above.
 Extracted netlists
 ------------------
 
-Magic extracts every finger as a device of its own: the mirror's netlist holds 240 devices
-against 29 in its schematic, and the DAC's 591 (335 array fingers, 148 dummies, 72 cascode and
+Magic extracts every finger as a device of its own: the mirror's netlist holds 203 devices
+against 41 in its schematic, and the DAC's 591 (335 array fingers, 148 dummies, 72 cascode and
 switch fingers and 36 others) against 47. With those netlists every bench of the whole
 oscillator ran four to five times longer, and the flag bench at ff_cold no longer finished
 within its 20 minute limit, because each Newton iteration evaluates every finger. ``make
@@ -166,8 +180,8 @@ layout`` therefore runs ``signoff extract`` on each drawn cell and merges its pa
 one instance with nf set to their count and the widths and junction areas summed, with
 layout/merge_fingers.py. Dummies, whose terminals are all on one net, are left out, and every
 wiring capacitor is kept. The models configuration simulates these netlists
-(build/extracted/lvmirror_merged.spice and dac_merged.spice, 27 and 47 transistors), which
+(build/extracted/lvmirror_merged.spice and dac_merged.spice, 39 and 47 transistors), which
 signoff holds to the schematic and to Magic's capacitance. The mirror and DAC configurations
 simulate Magic's netlists as they are. At tt the merged netlists give the same figures to
-four digits as the full ones (mirror gain error 0.14542% against 0.14544%, DAC step
-6.4358 uA both).
+four digits as the full ones (mirror gain error 0.1434% both, with the DAC's schematic, and
+DAC step 6.4358 uA both).
