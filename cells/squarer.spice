@@ -11,17 +11,17 @@ xr3 r2 r3 VSS sky130_fd_pr__res_high_po_0p35 l=250 $ same
 xr4 r3 in VSS sky130_fd_pr__res_high_po_0p35 l=250 $ same
 
 * trip point replica
-* lvt keeps about 2 uA at the trip point at ss -40 C, where standard devices of this length drop below 0.1 uA.
-xmpr bias bias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn for vm near vdd/2, l=2 for matching
-xmnr bias bias foot_replica VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long and narrow, about 6 uA crowbar at tt
-xfoot_replica foot_replica run VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 mV at the trip point, matched by xfoot1
+* lvt keeps about 1 uA at the trip point at ss, -40 C, where standard devices of this length carry almost none.
+xmpr bias bias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn for vm near vdd/2; l=4 halves the crowbar of l=2 and doubles the area for matching
+xmnr bias bias foot_replica VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long and narrow, about 3 uA crowbar at tt
+xfoot_replica foot_replica run VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 mV at the trip point, matched by xfoot1
 xoff_bias bias run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ power-down; its twin sits on n1
 
 * first stage
 * xmp1, xmn1, xfoot1 and xoff_n1 must stay identical to the replica and be placed next to it,
 * because any vm offset between them moves the duty.
-xmp1 n1 in VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of xmpr
-xmn1 n1 in foot1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of xmnr
+xmp1 n1 in VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of xmpr
+xmn1 n1 in foot1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of xmnr
 xfoot1 foot1 run VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xfoot_replica
 xoff_n1 n1 run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds n1 high, so n3 is high and CLK low, while the chain is off
 
