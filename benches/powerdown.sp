@@ -47,6 +47,10 @@ cok osc_ok 0 10f
 
 .save v(clk) v(osc_ok) v(en) i(vdd)
 
+* gear integration: trapezoidal steps of 1 ns rang on a clock edge at ff, 85 c, 1.98 v and
+* read a 1.6 ns runt that a run at 0.05 ns steps does not show
+.option method=gear
+
 .control
 set num_threads=1
 * run 0: edges around the two falls of EN, for the post script
