@@ -101,6 +101,26 @@ def parse_dac(lines, where="dac run"):
     return currents
 
 
+# the drain model is fitted where the amplifier carries some current, off the drain's own rail
+TRIODE_MIN_A = 10e-6
+TRIODE_MIN_V = 0.04
+
+
+def parse_triode(lines, where="triode run"):
+    """gate voltage, drain voltage and drain current over the amplifier's grid."""
+    found = figures(lines)
+    count = figure(found, "triode_points", where)
+    points = rows(lines, "triode", 3, where)
+    if not points or len(points) != count:
+        raise BlockRunError(f"{where}: {len(points)} points for {count:g}")
+    fitted = [p for p in points if p[2] >= TRIODE_MIN_A and p[1] >= TRIODE_MIN_V]
+    if len(fitted) < 50:
+        raise BlockRunError(f"{where}: {len(fitted)} points carry current, 50 needed")
+    if len({p[0] for p in fitted}) < 5 or max(p[1] for p in fitted) < 1.0:
+        raise BlockRunError(f"{where}: the grid does not span the drain's swing")
+    return fitted
+
+
 ADMITTANCE_CODES = (0, 31)
 ADMITTANCE = ["xi_g", "xi_c", "xo_g", "xo_c", "x_g", "x_c", "gm", "gm_imag"]
 
@@ -164,6 +184,97 @@ def golden(cost, low, high, steps=70):
     return (low + high) / 2
 
 
+DRAIN_PARAMS = ("drain_is_a", "drain_n", "drain_vt_v", "drain_m", "drain_sigma",
+                "drain_theta_mobility", "drain_theta_saturation")
+
+
+def drain_current(gate, drain, is_a, n, vt, ut, m, sigma, theta_mobility, theta_saturation):
+    # forward charge from the source, reverse charge from the drain, as the model has it
+    slope = n * ut
+    forward = (gate - vt + sigma * (drain - gate)) / slope
+    qf = ekv_charge_at(forward)
+    qr = ekv_charge_at(forward - m * drain / slope)
+    denominator = 1 + theta_mobility * (qf + qr) + theta_saturation * abs(qf - qr)
+    return is_a * (qf * qf + qf - qr * qr - qr) / denominator
+
+
+def ekv_charge_at(normalized):
+    # 2 q + ln q = x, newton in ln q
+    y = math.log(normalized / 2) if normalized >= 2 else normalized
+    for _ in range(100):
+        step = (2 * math.exp(y) + y - normalized) / (2 * math.exp(y) + 1)
+        y -= step
+        if abs(step) < 1e-12:
+            break
+    return math.exp(y)
+
+
+def nelder_mead(cost, start, steps, iterations=600):
+    size = len(start)
+    simplex = [list(start)] + [[value + (steps[k] if k == j else 0) for k, value in enumerate(start)]
+                               for j in range(size)]
+    costs = [cost(point) for point in simplex]
+    for _ in range(iterations):
+        order = sorted(range(size + 1), key=lambda k: costs[k])
+        simplex = [simplex[k] for k in order]
+        costs = [costs[k] for k in order]
+        if costs[-1] - costs[0] <= 1e-8 * (abs(costs[0]) + 1e-12):
+            break
+        centre = [sum(point[k] for point in simplex[:-1]) / size for k in range(size)]
+
+        def toward(scale):
+            return [c + scale * (w - c) for c, w in zip(centre, simplex[-1])]
+
+        reflected = toward(-1)
+        reflected_cost = cost(reflected)
+        if reflected_cost < costs[0]:
+            expanded = toward(-2)
+            expanded_cost = cost(expanded)
+            simplex[-1], costs[-1] = ((expanded, expanded_cost) if expanded_cost < reflected_cost
+                                      else (reflected, reflected_cost))
+        elif reflected_cost < costs[-2]:
+            simplex[-1], costs[-1] = reflected, reflected_cost
+        else:
+            contracted = toward(0.5) if reflected_cost >= costs[-1] else toward(-0.5)
+            contracted_cost = cost(contracted)
+            if contracted_cost < min(reflected_cost, costs[-1]):
+                simplex[-1], costs[-1] = contracted, contracted_cost
+            else:
+                simplex = [simplex[0]] + [[b + (p - b) / 2 for b, p in zip(simplex[0], point)]
+                                          for point in simplex[1:]]
+                costs = [costs[0]] + [cost(point) for point in simplex[1:]]
+    best = min(range(size + 1), key=lambda k: costs[k])
+    return simplex[best], costs[best]
+
+
+def fit_drain(grid, amp_points, is_a, n, vt, theta, ut):
+    """is, n, vt, m, sigma and the two thetas for the least mean square relative error in the
+    grid's current and, with equal weight, in the gm run's current and gm."""
+    def cost(values):
+        drain_is, drain_n, _, m, sigma, theta_mobility, theta_saturation = values
+        if not (drain_is > 0 and drain_n > 0.5 and 0.2 < m < 3 and 0 <= sigma < 0.2
+                and theta_mobility >= 0 and theta_saturation >= 0):
+            return 1e9
+        grid_cost = sum((drain_current(gate, drain, *values[:3], ut, *values[3:]) / current - 1) ** 2
+                        for gate, drain, current in grid) / len(grid)
+        amp_cost = 0.0
+        for current, gate, _, gm, _ in amp_points:
+            model = drain_current(gate, gate, *values[:3], ut, *values[3:])
+            slope = (drain_current(gate + 1e-5, gate, *values[:3], ut, *values[3:])
+                     - drain_current(gate - 1e-5, gate, *values[:3], ut, *values[3:])) / 2e-5
+            amp_cost += (model / current - 1) ** 2 + (slope / gm - 1) ** 2
+        return grid_cost + amp_cost / len(amp_points)
+
+    best = [is_a, n, vt, 1.0, 0.01, theta / 2, theta / 2]
+    steps = [is_a / 10, 0.05, 0.01, 0.1, 0.005, max(theta / 4, 0.01), max(theta / 4, 0.01)]
+    # a second start from the first one's best catches a simplex that collapsed early
+    for _ in range(2):
+        best, _ = nelder_mead(cost, best, steps, 1500)
+    errors = [drain_current(gate, drain, *best[:3], ut, *best[3:]) / current - 1
+              for gate, drain, current in grid]
+    return best, math.sqrt(sum(e * e for e in errors) / len(errors)), max(abs(e) for e in errors)
+
+
 def fit_ekv(points, ut):
     """is, theta and n for the least relative error in gm; n in closed form for each shape."""
     def shape_cost(is_a, theta):
@@ -181,7 +292,7 @@ def fit_ekv(points, ut):
     return is_a, theta, shape_cost(is_a, theta)[1]
 
 
-def make_params(amp, currents, admittance):
+def make_params(amp, currents, admittance, triode):
     temp_c, amp_points = amp
     ut = BOLTZMANN_OVER_CHARGE * (temp_c + 273.15)
     codes = list(range(32))
@@ -225,11 +336,17 @@ def make_params(amp, currents, admittance):
     # the quadrature part of the core's transconductance, as a capacitance
     params["cm_low_f"] = -at_low["gm_imag"] / w
     params["cm_high_f"] = -at_high["gm_imag"] / w
+
+    drain, drain_rms, drain_worst = fit_drain(triode, fitted, is_a, n, vt, theta, ut)
+    for name, value in zip(DRAIN_PARAMS, drain):
+        params[name] = value
     quality = {
         "gm_fit_error_pct": 100 * gm_error,
         "gm_fit_error_drive_range_pct": 100 * drive_gm_error,
         "core_gm_error_pct": 100 * gm_core_error,
         "dac_line_error_ua": 1e6 * line_error,
+        "drain_fit_rms_pct": 100 * drain_rms,
+        "drain_fit_worst_pct": 100 * drain_worst,
     }
     return params, quality
 
@@ -250,7 +367,7 @@ def write_params(path, params, first_line):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run_dir", help="folder holding amp.log, dac.log and admittance.log")
+    parser.add_argument("run_dir", help="folder holding amp.log, dac.log, admittance.log and triode.log")
     parser.add_argument("output")
     parser.add_argument("--flag-output", help="what signoff sim printed for the flag bench")
     parser.add_argument("--first-line", default="generated by model/make_params.py")
@@ -259,7 +376,8 @@ def main(argv):
     try:
         params, quality = make_params(parse_amp(read_log(run / "amp.log")),
                                       parse_dac(read_log(run / "dac.log")),
-                                      parse_admittance(read_log(run / "admittance.log")))
+                                      parse_admittance(read_log(run / "admittance.log")),
+                                      parse_triode(read_log(run / "triode.log")))
         if args.flag_output:
             rise_mv, fall_mv = flag_thresholds(read_log(args.flag_output))
             params["flag_rise_v"] = rise_mv / 1000

@@ -152,6 +152,10 @@ def gm_exponential():
     for amplitude, bias in tagged(lines, "bias_v").items():
         near(f"bias at {amplitude} V", bias - got["gate_v"],
              -slope * math.log(bessel_i(0, amplitude / slope)), 0.001)
+    # a drain that never reaches its rail leaves the fundamental in phase with xi
+    for amplitude, quadrature in tagged(lines, "quadrature_s").items():
+        if abs(quadrature) > 1e-4 * got["gm0_s"]:
+            raise Failure(f"quadrature gm {quadrature} S at {amplitude} V")
 
 
 @test
@@ -180,6 +184,132 @@ def steady_amplitude():
     lines = icarus(MODEL_CASES / "gm_tb.sv", KNOWN, "+no_flag", "+code=0", "+esr=5000")
     if values(lines)["steady_v"] != 0.0:
         raise Failure("a code that does not sustain has a steady amplitude")
+
+
+# the rail at xo, against a slow direct solution of the same circuit: xo's node integrated
+# by fourth-order runge-kutta at 256 steps a cycle, periodic by secant on its start, its mean
+# brought to xi's bias by secant, and the network's current at the fundamental by plain
+# iteration. the drain current is make_params.drain_current, the model's own equations
+
+def read_params(path):
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, value = line.split()
+            found[name] = float(value)
+    return found
+
+
+def reference_negres(params, code, amplitude, esr_ohm=60.0, steps=256):
+    ut = make_params.BOLTZMANN_OVER_CHARGE * (params["temp_c"] + 273.15)
+    device = (params["drain_is_a"], params["drain_n"], params["drain_vt_v"], ut,
+              params["drain_m"], params["drain_sigma"], params["drain_theta_mobility"],
+              params["drain_theta_saturation"])
+
+    def drain(gate, drain_v):
+        return make_params.drain_current(gate, drain_v, *device)
+
+    current = params["mirror_i0_a"] + code * params["mirror_lsb_a"]
+    share = ((current - params["admittance_low_a"])
+             / (params["admittance_high_a"] - params["admittance_low_a"]))
+
+    def between(name, unit):
+        low, high = params[f"{name}_low_{unit}"], params[f"{name}_high_{unit}"]
+        return low + (high - low) * share
+
+    g1, c1 = between("xi_g", "s"), between("xi_c", "f") + 12e-12
+    g2 = params["xo_g_low_s"] * (current / params["admittance_low_a"]) ** (
+        math.log(params["xo_g_high_s"] / params["xo_g_low_s"])
+        / math.log(params["admittance_high_a"] / params["admittance_low_a"]))
+    c2 = between("xo_c", "f") + 12e-12
+    gx, cx = between("x_g", "s"), between("x_c", "f") + 3e-12
+    cm = between("cm", "f")
+    ch = c2 + cx * c1 / (cx + c1)
+
+    # small-signal point of the drain model, by bisection
+    low, high = -1.0, 3.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if drain(middle, middle) < current else (low, middle)
+    bias = (low + high) / 2
+    step = 1e-6
+    gm0 = (drain(bias + step, bias) - drain(bias - step, bias)) / (2 * step)
+    gds0 = (drain(bias, bias + step) - drain(bias, bias - step)) / (2 * step)
+    y1 = g1 + 1j * W * c1
+    y2 = g2 - gds0 + 1j * W * c2
+    dt = 1 / 16e6 / steps
+
+    def cycle(bias_v, drive, start):
+        def slope(t, v):
+            phase = W * t
+            return (current + (drive * complex(math.cos(phase), math.sin(phase))).real
+                    - drain(bias_v + amplitude * math.cos(phase), v)) / ch
+        v, samples = start, []
+        for k in range(steps):
+            t = k * dt
+            k1 = slope(t, v)
+            k2 = slope(t + dt / 2, v + dt / 2 * k1)
+            k3 = slope(t + dt / 2, v + dt / 2 * k2)
+            k4 = slope(t + dt, v + dt * k3)
+            v += dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            samples.append(v)
+        return samples
+
+    def secant(function, first, second, tolerance):
+        f1, f2 = function(first), function(second)
+        for _ in range(40):
+            if abs(f2) < tolerance or f2 == f1:
+                break
+            first, f1, second = second, f2, second - f2 * (second - first) / (f2 - f1)
+            f2 = function(second)
+        return second
+
+    def periodic(bias_v, drive, guess):
+        start = secant(lambda s: cycle(bias_v, drive, s)[-1] - s, guess, guess + 0.01, 1e-10)
+        return cycle(bias_v, drive, start)
+
+    v2 = -(y1 + gm0 - 1j * W * cm) * amplitude / (y2 + gds0)
+    for _ in range(100):
+        drive = -(y1 - 1j * W * cm) * amplitude - (y2 - 1j * W * ch) * v2
+        bias = secant(lambda b: sum(periodic(b, drive, b)) / steps - b, bias, bias - 0.01, 1e-9)
+        samples = periodic(bias, drive, bias)
+        phases = [complex(math.cos(W * (k + 1) * dt), -math.sin(W * (k + 1) * dt))
+                  for k in range(steps)]
+        fundamental = 2 * sum(v * p for v, p in zip(samples, phases)) / steps
+        if abs(fundamental - v2) < 1e-7:
+            break
+        v2 = fundamental
+    currents = [drain(bias + amplitude * math.cos(W * (k + 1) * dt), v)
+                for k, v in enumerate(samples)]
+    transfer = (2 * sum(i * p for i, p in zip(currents, phases)) / steps - gds0 * v2) / amplitude
+    gm = transfer.real / gm0 * model_small_signal_gm(params, current)
+    return nodal_negres(gm, cm - transfer.imag / W * model_small_signal_gm(params, current) / gm0,
+                        g1, c1, g2, c2, gx, cx), bias, min(samples)
+
+
+def model_small_signal_gm(params, current):
+    ut = make_params.BOLTZMANN_OVER_CHARGE * (params["temp_c"] + 273.15)
+    return make_params.ekv_gm(current, params["amp_is_a"], params["amp_theta"], params["amp_n"], ut)
+
+
+@test
+def rail_known():
+    # the known device's xo swings below 0.1 V at its steady amplitude, where the rail limits
+    # it: with the drain left out its amplitude reads some 50% higher
+    params = read_params(KNOWN)
+    got = values(icarus(MODEL_CASES / "rail_tb.sv", KNOWN, "+no_flag", "+code=16", "+esr=60"))
+    steady = got["steady_v"]
+    below, _, _ = reference_negres(params, 16, 0.97 * steady)
+    above, _, xo_low = reference_negres(params, 16, 1.03 * steady)
+    if not below > 60 > above:
+        raise Failure(f"the direct solution does not cross 60 ohm near {steady:.4f} V")
+    if xo_low > 0.1 or got["xo_low_v"] > 0.1:
+        raise Failure(f"xo stays above {xo_low:.3f} V, so the rail is not reached")
+    near("-R 3% below the steady amplitude", got["negres_below_ohm"], below, 0.01)
+    near("-R 3% above the steady amplitude", got["negres_above_ohm"], above, 0.01)
+    known = steady * (0.97 + 0.06 * (below - 60) / (below - above))
+    near("steady amplitude", steady, known, 0.003)
+    near("xo's lowest point", got["xo_low_v"], xo_low, 0.2)
 
 
 # picking
@@ -241,6 +371,27 @@ def envelope_growth():
 def envelope_floor():
     got = values(icarus(MODEL_CASES / "envelope_tb.sv", KNOWN, "+mode=floor"))
     near("amplitude after 50 ms at code 0", got["amplitude_v"], 1e-6, 1e-9)
+
+
+@test
+def startup_time():
+    # at 1 mv -R barely moves from its small-signal value, so t = 2 lm ln(a/1 uv)/(r - esr).
+    # higher up -R falls, and the estimate must match the envelope's own growth, which the
+    # bench runs at 0.1 us steps
+    got = values(icarus(MODEL_CASES / "startup_tb.sv", KNOWN, "+code=16", "+esr=60",
+                        "+rise=1e-3", "+no_flag"))
+    near("start-up to 1 mV", got["startup_s"],
+         2 * 16.5e-3 * math.log(1e3) / (got["negres0_ohm"] - 60), 0.001)
+    near("envelope to 1 mV", got["envelope_s"], got["startup_s"], 0.002)
+    got = values(icarus(MODEL_CASES / "startup_tb.sv", KNOWN, "+code=3", "+esr=60",
+                        "+rise=0.2", "+no_flag"))
+    lossless = 2 * 16.5e-3 * math.log(0.2e6) / (got["negres0_ohm"] - 60)
+    if not got["startup_s"] > 1.05 * lossless:
+        raise Failure(f"start-up to 0.2 V at code 3 takes {got['startup_s']:.6g} s, no more than "
+                      f"{lossless:.6g} s at small-signal -R")
+    near("envelope to 0.2 V", got["envelope_s"], got["startup_s"], 0.003)
+    if got["never_s"] != -1.0 or not got["steady_v"] < 1.0:
+        raise Failure(f"a threshold above the steady amplitude gives {got['never_s']}")
 
 
 @test
@@ -312,6 +463,19 @@ def dac_log(i0, lsb, count=32):
     return lines + [f"dac_points = {count}"]
 
 
+DRAIN = (0.85, 0.008, 0.05, 0.11)
+
+
+def triode_log(is_a, n, vt, drain, temp_c=27.0):
+    ut = make_params.BOLTZMANN_OVER_CHARGE * (temp_c + 273.15)
+    lines = []
+    for gate in [0.5 + 0.1 * k for k in range(12)]:
+        for drain_v in [0.05 * k for k in range(33)]:
+            current = make_params.drain_current(gate, drain_v, is_a, n, vt, ut, *drain)
+            lines.append(f"triode {gate:.3f} {drain_v:.3f} {current:.9g}")
+    return lines + [f"triode_points = {len(lines)}"]
+
+
 def admittance_log(gap=0.0):
     return [f"admittance {code} 0.9 {gap} 1 3e-06 3e-13 {7e-6 if code == 0 else 3.9e-5} "
             f"4.3e-13 2e-06 1.45e-14 {4e-4 if code == 0 else 2.7e-3} -4e-06" for code in (0, 31)]
@@ -322,8 +486,9 @@ def fit_known_device():
     is_a, theta, n, vt = 2.8e-4, 0.16, 1.67, 0.70
     amp = make_params.parse_amp(ekv_log(is_a, theta, n, vt))
     currents = make_params.parse_dac(dac_log(20e-6, 6.4516e-6))
+    triode = make_params.parse_triode(triode_log(is_a, n, vt, DRAIN))
     params, quality = make_params.make_params(amp, currents,
-                                              make_params.parse_admittance(admittance_log()))
+                                              make_params.parse_admittance(admittance_log()), triode)
     near("mirror_lsb_a", params["mirror_lsb_a"], 6.4516e-6, 1e-6)
     near("mirror_i0_a", params["mirror_i0_a"], 20e-6, 1e-6)
     near("amp_n", params["amp_n"], n, 0.01)
@@ -335,6 +500,35 @@ def fit_known_device():
     near("xo_g_high_s", params["xo_g_high_s"], 3.9e-5, 1e-9)
     near("cm_low_f", params["cm_low_f"], 4e-6 / W, 1e-6)
     near("admittance_high_a", params["admittance_high_a"], 20e-6 + 31 * 6.4516e-6, 1e-9)
+    # the grid's device is the ekv device with a drain, but its sigma takes 0.8% off gm at
+    # vd = vg, which the gm run does not, so the two fits part by about that
+    if not all(name in params for name in make_params.DRAIN_PARAMS):
+        raise Failure("the drain model's parameters are not written")
+    if quality["drain_fit_rms_pct"] > 1.0:
+        raise Failure(f"drain fit error {quality['drain_fit_rms_pct']}% rms")
+
+
+@test
+def fit_known_drain():
+    # grid and gm run both from one drain model, gm at vd = vg by its own slope
+    device = (2.5e-4, 1.6, 0.68) + DRAIN
+    ut = make_params.BOLTZMANN_OVER_CHARGE * 300.15
+    grid = make_params.parse_triode(triode_log(*device[:3], DRAIN))
+    amp_points = []
+    for current in [20e-6 + 5e-6 * k for k in range(45)]:
+        low, high = 0.0, 2.0
+        for _ in range(100):
+            gate = (low + high) / 2
+            low, high = ((gate, high) if make_params.drain_current(gate, gate, *device[:3], ut, *DRAIN)
+                         < current else (low, gate))
+        gm = (make_params.drain_current(gate + 1e-6, gate, *device[:3], ut, *DRAIN)
+              - make_params.drain_current(gate - 1e-6, gate, *device[:3], ut, *DRAIN)) / 2e-6
+        amp_points.append((current, gate, gate, gm, 1e-6))
+    fitted, rms, worst = make_params.fit_drain(grid, amp_points, 2.8e-4, 1.67, 0.70, 0.16, ut)
+    for name, got, value in zip(make_params.DRAIN_PARAMS, fitted, device):
+        near(name, got, value, 0.02)
+    if worst > 0.002:
+        raise Failure(f"drain fit error {100 * worst}% on an exact device")
 
 
 @test
@@ -354,6 +548,15 @@ def block_runs_must_be_whole():
     raises("admittance with xi off xo", error, make_params.parse_admittance,
            admittance_log(gap=0.05))
     raises("admittance of one code", error, make_params.parse_admittance, admittance_log()[:1])
+    triode = triode_log(2.8e-4, 1.67, 0.70, DRAIN)
+    raises("triode run with a short count", error, make_params.parse_triode, triode[:-2] + triode[-1:])
+    raises("triode run with a garbled point", error, make_params.parse_triode,
+           triode[:5] + ["triode 0.9 0.4 abc"] + triode[5:])
+    raises("triode run without current", error, make_params.parse_triode,
+           [line for line in triode if not line.startswith("triode ")] + ["triode_points = 0"])
+    raises("triode run short of the drain's swing", error, make_params.parse_triode,
+           [line for line in triode[:-1] if float(line.split()[2]) < 0.8]
+           + [f"triode_points = {sum(float(line.split()[2]) < 0.8 for line in triode[:-1])}"])
     raises("missing log", error, make_params.read_log, CASES / "model" / "absent.log")
     raises("flag output without figures", error, make_params.flag_thresholds,
            ["flag tt: flag_rise_mv=170.8, flag_rose_all=1"])
@@ -457,6 +660,84 @@ def deck_amplifier():
         if 70e-6 < point[0] < 240e-6:
             slope = (after[0] - before[0]) / (after[1] - before[1])
             near(f"gm + gds at {point[0]:g} A", point[3] + point[4], slope, 0.002)
+
+
+@test
+def deck_triode():
+    # both pins' currents summed leave rf's own current out, so a 2 kohm rf reads as 500 kohm
+    points = {rf: make_params.parse_triode(run_deck("model_triode.sp",
+                                                    STAND_IN.replace("rf=500k", f"rf={rf}")))
+              for rf in ("500k", "2k")}
+    if len(points["500k"]) != len(points["2k"]):
+        raise Failure("the two runs fitted different points")
+    for (gate, drain, wide), (_, _, narrow) in zip(points["500k"], points["2k"]):
+        near(f"current at {gate:g} V, {drain:g} V", narrow, wide, 1e-4)
+    by_gate = {}
+    for gate, drain, current in points["500k"]:
+        if abs(drain - 1.0) < 1e-6:
+            by_gate[gate] = current
+    ordered = [by_gate[gate] for gate in sorted(by_gate)]
+    if len(ordered) < 5 or any(b <= a for a, b in zip(ordered, ordered[1:])):
+        raise Failure(f"drain current at 1 V does not rise with the gate: {ordered}")
+
+
+@test
+def bench_amplitude_figure():
+    good = ["segments_run = 12", "amplitude_v = 0.63692", "drive_uw = 40.97",
+            "amplitude_found = 1"]
+    near("df amplitude", model_bench.parse_df(good), 0.63692, 1e-9)
+    for name, lines in (("no amplitude", [line for line in good if "amplitude_v" not in line]),
+                        ("none found", [line.replace("found = 1", "found = 0") for line in good]),
+                        ("a garbled amplitude", [line.replace("0.63692", "0.63x92") for line in good]),
+                        ("a nan amplitude", [line.replace("0.63692", "nan") for line in good]),
+                        ("no lines", [])):
+        raises(f"a df run with {name}", (model_bench.BenchError, make_params.BlockRunError),
+               model_bench.parse_df, lines)
+    for model_v, df_v, expected in ((0.66, 0.63, 100 * 0.03 / 0.63), (0.60, 0.63, 100 * 0.03 / 0.63),
+                                    (0.63, 0.66, 100 * 0.03 / 0.66)):
+        near(f"amplitude error of {model_v} against {df_v}", model_bench.amplitude_error(model_v, df_v),
+             expected, 1e-9)
+
+
+@test
+def bench_report_figures():
+    lines = ["report_code = 5", "steady_amplitude_v = 0.39", "bias_v = 0.6", "xo_low_v = 0.1",
+             "xo_high_v = 1.0", "startup_reaches = 1", "startup_s = 0.002",
+             "model_ohm_code0 = 120"]
+    report = model_bench.parse_report(lines, 5, "report")
+    near("start-up", report["startup_s"], 0.002, 1e-12)
+    never = [line for line in lines if not line.startswith("startup_s")]
+    never = [line.replace("reaches = 1", "reaches = 0") for line in never]
+    if "startup_s" in model_bench.parse_report(never, 5, "report"):
+        raise Failure("a code that never reaches the threshold has a start-up time")
+    error = (model_bench.BenchError, make_params.BlockRunError)
+    for name, broken in (("another code", [line.replace("code = 5", "code = 6") for line in lines]),
+                         ("no time", [line for line in lines if not line.startswith("startup_s")]),
+                         ("a time it never reaches", [line.replace("reaches = 1", "reaches = 0")
+                                                      for line in lines]),
+                         ("a negative time", [line.replace("0.002", "-1") for line in lines]),
+                         ("no amplitude", [line for line in lines if "steady" not in line]),
+                         ("a stop", lines + ["FATAL: luano_model: no periodic xo"])):
+        raises(f"a report with {name}", error, model_bench.parse_report, broken, 5, "report")
+
+
+@test
+def bench_growth_figure():
+    # 5 mV growing by exp(0.144) over 10 us is 60 + 2 x 16.5 mH x 0.144 / 10 us = 535.2 ohm
+    lines = ["growth_operating_point_good = 1", "growth_early_v = 0.005",
+             f"growth_late_v = {0.005 * math.exp(0.144):.12g}", "growth_early_s = 3.5e-06",
+             "growth_late_s = 1.35e-05"]
+    values_found = model_bench.parse_growth(lines)
+    near("-R from growth", model_bench.growth_negres(*values_found), 535.2, 1e-9)
+    swapped = [line.replace("early_s = 3.5e-06", "early_s = 2e-05") for line in lines]
+    error = (model_bench.BenchError, make_params.BlockRunError)
+    for name, broken in (("a dead operating point", [line.replace("good = 1", "good = 0")
+                                                     for line in lines]),
+                         ("no late amplitude", [line for line in lines if "late_v" not in line]),
+                         ("its times swapped", swapped),
+                         ("a zero amplitude", [line.replace("early_v = 0.005", "early_v = 0")
+                                               for line in lines])):
+        raises(f"a growth run with {name}", error, model_bench.parse_growth, broken)
 
 
 @test
