@@ -10,7 +10,7 @@ DRAWN := lvmirror dac
 CROSSINGS := ff_hot_1v6 ff_hot_1v98 ss_cold_1v98 tt_hot_1v6 ss_passives_low ff_passives_high
 CROSSING_BENCHES := mirror dnl negres loop startup df flag
 
-.PHONY: all results test cases layout png flow_png signoff crossings long curves model-params model-unseen clean
+.PHONY: all results test cases layout png flow_png signoff crossings long curves model-params model-unseen model-growth clean
 
 all: results
 
@@ -112,6 +112,20 @@ model-unseen: layout
 	$(PYTHON) model/record_unseen.py build/model/unseen.txt $$status \
 		"$$(ls build/signoff/luano.sim.model/spec/model/tt_*esr_$(UNSEEN_ESR)*/command.log 2>/dev/null)" doc/model.rst \
 		--esr $(UNSEEN_ESR) --c0-pf $(UNSEEN_C0_PF) || exit 1; \
+	exit $$status
+
+# the model's -R near 5 mV against the whole oscillator's growth from a kick, at tt, outside
+# CI; recorded in doc/model.rst whether it agrees or not. GROWTH_FLAGS=--schematic simulates
+# every cell from its schematic
+GROWTH_FLAGS ?=
+
+model-growth: layout
+	@mkdir -p build/model
+	@status=0; \
+	$(SIGNOFF) sim signoff/luano.toml model --corner tt --at growth=1 -j 2 $(GROWTH_FLAGS) \
+		> build/model/growth.txt 2>&1 || status=$$?; \
+	tail -3 build/model/growth.txt; \
+	grep -h '^growth_\|^amplitude_error_pct' build/signoff/luano.sim.model/spec/model/tt_*growth*/command.log; \
 	exit $$status
 
 clean:

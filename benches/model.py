@@ -28,6 +28,9 @@ BOOST_CODE = 31
 STARTUP_CODES = [1, 3, 5, 16]
 STARTUP_RISE_V = 0.2
 
+# the growth run's -R against the model's at the same amplitude
+GROWTH_TOLERANCE_PCT = 2.0
+
 # the amplifier's current in the code sweep against the dac run's, and the floor of a
 # live reference node
 CURRENT_TOLERANCE = 0.01
@@ -340,6 +343,10 @@ def main(argv):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if growth and abs(figures["growth_error_pct"]) > GROWTH_TOLERANCE_PCT:
+        print(f"model bench: the model's -R is {figures['growth_error_pct']:+.2f}% off the growth "
+              f"run's, beyond {GROWTH_TOLERANCE_PCT:g}%", file=sys.stderr)
+        return 1
     return 0
 
 

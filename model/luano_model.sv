@@ -24,7 +24,7 @@ module luano_model #(
   localparam real table_start_v = 16.0e-3;
 
   // steps of xo's cycle in the large-signal solution, and its newton limit
-  localparam int cycle_points = 64;
+  localparam int cycle_points = 48;
   localparam int rail_iterations = 60;
 
   // start-up integral, points an octave
@@ -363,7 +363,7 @@ module luano_model #(
     for (int iteration = 0; iteration < 100; iteration++) begin
       current = drain_current_a(bias_v, bias_v);
       bias_v = bias_v - (current - i) / (drain_gm_s + drain_gds_s);
-      if (current - i < 1.0e-15 * i && current - i > -1.0e-15 * i) break;
+      if (absolute(current - i) < 1.0e-12 * i) break;
     end
     void'(drain_current_a(bias_v, bias_v));
     rail_gm0_s[c] = drain_gm_s;
@@ -435,6 +435,7 @@ module luano_model #(
     real low_v;
     real high_v;
     real last_x [0:3];
+    real last_cycle [1:cycle_points];
     real misfit;
     real last_misfit;
     real step_share;
@@ -489,15 +490,17 @@ module luano_model #(
         gate_v = x[0] + a * cos_t;
         drive_a = i + x[2] * cos_t - x[3] * sin_t;
 
-        // trapezoidal step, newton from the explicit one
-        next_v = xo_v + 2.0 * half_step * flow;
+        // trapezoidal step, newton from the last pass's xo there, or on the first pass from
+        // the explicit step
+        next_v = (iteration > 0) ? last_cycle[point] : xo_v + 2.0 * half_step * flow;
         for (int inner = 0; inner < 50; inner++) begin
           current = drain_current_a(gate_v, next_v);
           residual = next_v - xo_v - half_step * (flow + drive_a - current);
           newton_step = residual / (1.0 + half_step * drain_gds_s);
           next_v = next_v - newton_step;
-          if (newton_step < 1.0e-12 && newton_step > -1.0e-12) break;
+          if (newton_step < 1.0e-10 && newton_step > -1.0e-10) break;
         end
+        last_cycle[point] = next_v;
 
         next_direct[0] = -drain_gm_s;
         next_direct[1] = 0.0;
@@ -613,50 +616,59 @@ module luano_model #(
     end
   endfunction
 
-  // gm(a) and its quadrature part from the table, log-linear. below its first point the
-  // small-signal values are joined in a^2, and past its last one the current pulses give
+  // gm(a) from the table as a fraction of the small-signal gm, log-linear, with its quadrature
+  // part left in table_quadrature_ratio. below the table's first point both are joined to
+  // their small-signal values in a^2, and past its last one the current pulses give
   // gm = 2 i / a
-  function automatic real table_ratio(input int c, input real a, input bit quadrature);
+  real table_quadrature_ratio;
+
+  function automatic real table_ratio(input int c, input real a);
     real position;
     int k;
-    real low;
-    real high;
+    real share;
+    if (a <= 0.0) begin
+      table_quadrature_ratio = 0.0;
+      return 1.0;
+    end
     if (a < table_start_v) begin
       fill_table(c, 0);
-      low = quadrature ? 0.0 : 1.0;
-      high = quadrature ? quadrature_table[c][0] : gm_table[c][0];
-      return low + (high - low) * (a / table_start_v) * (a / table_start_v);
+      share = (a / table_start_v) * (a / table_start_v);
+      table_quadrature_ratio = quadrature_table[c][0] * share;
+      return 1.0 + (gm_table[c][0] - 1.0) * share;
     end
     position = 8.0 * $ln(a / table_start_v) / $ln(2.0);
     k = $rtoi(position);
     if (k >= table_points - 1) begin
       fill_table(c, table_points - 1);
-      high = quadrature ? quadrature_table[c][table_points - 1] : gm_table[c][table_points - 1];
-      return high * table_start_v * $pow(2.0, (table_points - 1) / 8.0) / a;
+      share = table_start_v * $pow(2.0, (table_points - 1) / 8.0) / a;
+      table_quadrature_ratio = quadrature_table[c][table_points - 1] * share;
+      return gm_table[c][table_points - 1] * share;
     end
     fill_table(c, k + 1);
-    low = quadrature ? quadrature_table[c][k] : gm_table[c][k];
-    high = quadrature ? quadrature_table[c][k + 1] : gm_table[c][k + 1];
-    return low + (position - k) * (high - low);
+    share = position - k;
+    table_quadrature_ratio = quadrature_table[c][k] + share * (quadrature_table[c][k + 1] - quadrature_table[c][k]);
+    return gm_table[c][k] + share * (gm_table[c][k + 1] - gm_table[c][k]);
   endfunction
 
   function automatic real transconductance_s(input int c, input real a);
-    real gm0;
-    gm0 = small_signal_gm_s(drive_current_a(c));
-    if (a <= 0.0) return gm0;
-    return gm0 * table_ratio(c, a, 1'b0);
+    return small_signal_gm_s(drive_current_a(c)) * table_ratio(c, a);
   endfunction
 
   function automatic real quadrature_s(input int c, input real a);
-    if (a <= 0.0) return 0.0;
-    return small_signal_gm_s(drive_current_a(c)) * table_ratio(c, a, 1'b1);
+    void'(table_ratio(c, a));
+    return small_signal_gm_s(drive_current_a(c)) * table_quadrature_ratio;
   endfunction
 
   function automatic real negres_ohm(input int c, input real a);
     real i;
+    real gm0;
+    real in_phase;
     i = drive_current_a(c);
-    return network_negres_ohm(transconductance_s(c, a),
-                              between(cm_low_f, cm_high_f, i) - quadrature_s(c, a) / (2.0 * pi * frequency_hz),
+    gm0 = small_signal_gm_s(i);
+    in_phase = gm0 * table_ratio(c, a);
+    return network_negres_ohm(in_phase,
+                              between(cm_low_f, cm_high_f, i)
+                              - gm0 * table_quadrature_ratio / (2.0 * pi * frequency_hz),
                               between(xi_g_low_s, xi_g_high_s, i),
                               between(xi_c_low_f, xi_c_high_f, i) + load_xi_f,
                               xo_conductance_s(i),
