@@ -116,10 +116,10 @@ model-unseen: layout
 
 # the model's -R near 5 mV against the whole oscillator's growth from a kick, at tt, outside
 # CI; recorded in doc/model.rst whether it agrees or not. GROWTH_FLAGS=--schematic simulates
-# every cell from its schematic
+# every cell from its schematic, and then the layout is not built
 GROWTH_FLAGS ?=
 
-model-growth: layout
+model-growth: $(if $(findstring --schematic,$(GROWTH_FLAGS)),,layout)
 	@mkdir -p build/model
 	@status=0; \
 	$(SIGNOFF) sim signoff/luano.toml model --corner tt --at growth=1 -j 2 $(GROWTH_FLAGS) \

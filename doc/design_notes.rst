@@ -399,3 +399,38 @@ Crossing runs
 **Mirror at ff, 85 C, 1.6 V.** With the input node 0.15 V below VDD and a low VSG on M1 at code
 0, Ms1 had only 0.14 V of VSD, and the gain error was 2.0% at code 0 (0.28% from code 16 up).
 The rebuilt mirror reads 0.18% there (entries above), and the case is a row of its own.
+
+Model
+-----
+
+**XO held to a sinusoid read the steady amplitude 18% low.** With the reverse charge at the
+drain and XO in antiphase with XI at the network's own ratio, the model settled at 0.52 V
+against the df bench's 0.637 V at tt, and its Newton iteration on the ratio diverged above
+0.55 V. In the df run XO sits within 25 mV of VSS for about a third of each cycle, with its
+second and third harmonics at 34 and 50 mV, so a sinusoid at XO swings far too deep into the
+triode region. XO is now solved over one cycle with its own capacitance taking the harmonics,
+which reads 0.637 V.
+
+**The small-signal fit's theta does not reach milliamperes.** Fitted from 15 to 240 uA, the
+saturation current it gives at a gate of 1.3 V was 22% high at ss_cold, and the amplitude
+read 2.4% high there. The drain model now has its own Is, n and Vt, fitted to the triode grid
+and to the gm run together, which holds gm at mid code within 0.5% of the small-signal fit at
+every corner.
+
+**A start at XO's lowest point threw Newton off.** Started at wt = 0, where XO rests on the
+triode region, a poor first guess drove the drain hard into reverse conduction, and the
+trapezoidal steps rang on that stiff node up to hundreds of volts. The cycle now starts at
+wt = pi, where the amplifier is off, no pass moves the bias or XO by more than a tenth of the
+amplitude, and a pass that leaves a larger misfit goes back along its step by halves.
+
+**The trapezoidal cycle read gm 0.1% low at small amplitude.** Its discrete derivative of a
+sinusoid is w tan(pi/n)/(pi/n), 0.08% above w at 64 steps, and that error in the capacitive
+current landed on the fundamental of the drain current. The network terms of XO's own
+capacitance use the same discrete frequency, and the table then met the small-signal gm within
+0.003% at 1 mV.
+
+**Filling the table cost a minute in Icarus.** The steady amplitude of every code took 57 s
+with 96 points from 1 mV, because the bisection first asked for R at 100 V and so filled the
+whole table. The table now starts at 16 mV (below it the a^2 join is within 0.1 ohm), is
+filled only up to the first point where R is down to the ESR, and takes 48 steps a cycle
+(0.1% of amplitude from 64 steps), so every code's steady amplitude takes 17 s.
