@@ -200,7 +200,7 @@ def read_params(path):
     return found
 
 
-def reference_negres(params, code, amplitude, esr_ohm=60.0, steps=256):
+def reference_negres(params, code, amplitude, steps=256):
     ut = make_params.BOLTZMANN_OVER_CHARGE * (params["temp_c"] + 273.15)
     device = (params["drain_is_a"], params["drain_n"], params["drain_vt_v"], ut,
               params["drain_m"], params["drain_sigma"], params["drain_theta_mobility"],
