@@ -9,7 +9,7 @@ module rail_tb;
   int c;
   real steady_v;
 
-  luano_model model (.code(code), .osc_ok(osc_ok));
+  luano_model model (.code(code), .en(1'b1), .osc_ok(osc_ok));
 
   initial begin
     c = 16;

@@ -10,7 +10,7 @@ module startup_tb;
   real rise_v;
   real slow_v;
 
-  luano_model #(.step_ns(100.0)) model (.code(code), .osc_ok(osc_ok));
+  luano_model #(.step_ns(100.0)) model (.code(code), .en(1'b1), .osc_ok(osc_ok));
 
   initial begin
     c = 16;
