@@ -79,12 +79,11 @@ set amp_end = $&amp_end
 set growth = $&growth
 setplot previous
 
-* clock over the last 32 cycles, flag at the end
-meas tran clk_span trig v(clk) val=$&half rise=300 targ v(clk) val=$&half rise=332
-meas tran clk_high when v(clk)=$&half fall=331
-meas tran clk_rise when v(clk)=$&half rise=331
+* clock over 31 periods from 21.95 us, flag at the end. CLK runs only while OSC_OK is high,
+* so its edges are counted from a time, not from the start of the run
+meas tran clk_span trig v(clk) val=$&half rise=1 td=21.95u targ v(clk) val=$&half rise=32 td=21.95u
 meas tran ok_end find v(osc_ok) at=24u
-let clk_mhz = 32/clk_span/1e6
+let clk_mhz = 31/clk_span/1e6
 
 * supply current over the last 32 cycles, near 0.3 v of amplitude; the df bench gives it
 * at the steady amplitude

@@ -7,11 +7,13 @@ vdd vdd 0 pwl(0 0 2u {vdd})
 vrefsupply refsupply 0 pwl(0 0 2u {vdd})
 rref refsupply iref 100meg
 
-* two runs, picked by vphase. run 0: XI swings at 0.6 V from 5 us, EN falls at 12.015 us (in
-* the middle of a clock high), rises at 14 us and falls again at 20.047 us (in the middle of a
-* clock low). run 1: no swing, EN falls at 10 us and the reference stops at 60 us
+* two runs, picked by vphase. run 0: XI swings at 0.6 V from 5 us, EN falls at 16.015 us (in
+* the middle of a clock high), rises at 18 us and falls again at 30.047 us (in the middle of a
+* clock low). OSC_OK, and with it CLK, comes some 7 us after the bias (the comparator's arming
+* delay), which sets the times. run 1: no swing, EN falls at 10 us and the reference stops at
+* 60 us
 vphase phase 0 0
-vena ena 0 pwl(0 1 12.015u 1 12.016u 0 14u 0 14.001u 1 20.047u 1 20.048u 0)
+vena ena 0 pwl(0 1 16.015u 1 16.016u 0 18u 0 18.001u 1 30.047u 1 30.048u 0)
 venb enb 0 pwl(0 1 10u 1 10.001u 0)
 biref refsupply iref i = 10u*min(max(time - 2u, 0)/1u, 1)*(1 - v(phase)*min(max(time - 60u, 0)/1u, 1))
 benable enable 0 v = {vdd}*(v(phase)*v(enb) + (1 - v(phase))*v(ena))
@@ -53,8 +55,8 @@ cok osc_ok 0 10f
 
 .control
 set num_threads=1
-* run 0: edges around the two falls of EN, for the post script
-tran 1n 22u 9u 1n
+* run 0: edges around the two falls of EN and the restart, for the post script
+tran 1n 32u 13u 1n
 wrdata powerdown_edges.txt v(en) v(clk) v(osc_ok)
 destroy all
 

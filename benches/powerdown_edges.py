@@ -97,6 +97,26 @@ def figures(rows, vdd):
     return events
 
 
+def restarts(rows, vdd):
+    """shortest CLK high or low time, against the period, from each rise of EN to the next fall
+    or the end; None where the clock does not start again"""
+    half = vdd / 2
+    times = [row[0] for row in rows]
+    enable_edges = crossings(times, [row[1] for row in rows], half)
+    clock_edges = crossings(times, [row[2] for row in rows], half)
+    found = []
+    for rise in [t for t, sense in enable_edges if sense > 0]:
+        end = min([t for t, sense in enable_edges if sense < 0 and t > rise] + [times[-1]])
+        edges = [t for t, sense in clock_edges if rise <= t <= end]
+        rises = [t for t, sense in clock_edges if sense > 0 and rise <= t <= end]
+        if len(rises) < 3:
+            found.append((rise, None))
+            continue
+        gaps = [b - a for a, b in zip(edges, edges[1:])]
+        found.append((rise, 100 * min(gaps) / PERIOD))
+    return found
+
+
 def main(argv):
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = work / "powerdown_edges.txt"
@@ -111,6 +131,7 @@ def main(argv):
     try:
         rows = read_waves(path)
         events = figures(rows, float(vdd_text))
+        starts = restarts(rows, float(vdd_text))
     except (OSError, ValueError) as error:
         print(f"powerdown_edges: {error}")
         return 1
@@ -127,6 +148,15 @@ def main(argv):
                 print(f"{key}_{number} = {event[key]:.4f}")
         if "void" in event:
             print(f"event {number} void: {event['void']}")
+
+    for number, (rise, pulse) in enumerate(starts, 1):
+        print(f"en_rise_{number}_us = {1e6 * rise:.4f}")
+        if pulse is None:
+            print(f"restart {number} void: the clock does not start again")
+        else:
+            print(f"restart_pulse_min_pct_{number} = {pulse:.4f}")
+    if starts and all(pulse is not None for rise, pulse in starts):
+        print(f"clk_restart_pulse_min_pct = {min(pulse for rise, pulse in starts):.4f}")
 
     # each figure stands only where every event gave it
     for key in ("stop_cycles", "pulse_min_pct", "flag_fall_ns"):

@@ -42,9 +42,9 @@ ren enable en 1k
 xcore vdd_ramp 0 iref xi xo clk osc_ok code0 code1 code2 code3 code4 en luano_core
 
 * xi swing for the last case: 0.6 v from 25 us, stopped as EN falls at 32 us, and 0.3 v from
-* 44 us, through 10 ohm and 100 pf as in the flag bench. rdrive is 1 tohm in the other cases,
+* 50 us, through 10 ohm and 100 pf as in the flag bench. rdrive is 1 tohm in the other cases,
 * so the 100 pf does not slow xi's settling
-vswing swing 0 pwl(0 0 25u 0 26u 0.6 32u 0.6 32.5u 0 44u 0 44.5u 0.3)
+vswing swing 0 pwl(0 0 25u 0 26u 0.6 32u 0.6 32.5u 0 50u 0 50.5u 0.3)
 bdrive sine 0 v = v(swing)*sin(2*pi*16e6*time)
 rdrive sine drive1 1e12
 cdrive drive1 xi 100p
@@ -58,7 +58,7 @@ cclk clk 0 50f
 cok osc_ok 0 10f
 
 .save v(xcore.gate_line) v(xcore.cascode_bias) v(xcore.cascode_gate) v(xcore.vbn) v(xcore.iin)
-.save v(xi) v(xo) v(xcore.peak) v(xcore.ref) v(xcore.xdac.vcas) v(xcore.xsquare.bias) v(osc_ok)
+.save v(xi) v(xo) v(xcore.peak) v(xcore.ref) v(xcore.xdac.vcas) v(xcore.xsquare.bias) v(osc_ok) v(clk)
 
 * gear integration, because the trapezoidal rule stalls on the floating dac switch nodes
 .option method=gear reltol=1e-4
@@ -73,6 +73,7 @@ set worst = 0
 set worst_case = none
 set unsettled = 0
 set short = 0
+set false_flag = 0
 
 * cases: code, the reference after (0) or with (1) the supply, EN with the supply or after
 * both, and the time from which settling counts
@@ -121,6 +122,15 @@ foreach index 0 1 2 3 4
   set ramp = $curplot
   let last = v(osc_ok)[length(time)-1]
   set osc_ok_end = $&last
+
+  * with no swing at xi the flag must stay low through the whole run
+  let npts = length(time)
+  let dt = time[1, npts - 1] - time[0, npts - 2]
+  let high = v(osc_ok)[0, npts - 2] gt $vddv/2
+  let high_ns = 1e9*mean(dt*high)*(npts - 1)
+  set high_ns = $&high_ns
+  let worst_high = max($false_flag, high_ns)
+  set false_flag = $&worst_high
   let last = time[length(time)-1]*1e6
   set t_end = $&last
 
@@ -168,6 +178,7 @@ foreach index 0 1 2 3 4
   echo "settle_us_$case = $case_worst"
   echo "unsettled_nodes_$case = $case_unsettled"
   echo "osc_ok_end_v_$case = $osc_ok_end"
+  echo "osc_ok_high_ns_$case = $high_ns"
   echo "slowest node, $case: $case_node"
   let w = $worst
   if $case_worst > w
@@ -177,8 +188,10 @@ foreach index 0 1 2 3 4
 end
 
 * EN low, then high again after oscillation, code 16: xi swings at 0.6 v from 25 us, EN
-* falls at 32 us as the swing stops, and rises at 36 us with xi quiet. OSC_OK must stay low
-* until the swing comes back at 44 us (0.3 v), and then rise. the flag is read on a 2 ns grid
+* falls at 32 us as the swing stops, and rises at 36 us with xi quiet. OSC_OK and CLK must
+* stay low until the swing comes back at 50 us (0.3 v), and OSC_OK must then rise. the
+* comparator's arming holds the flag for some 7 us after EN, so the quiet time runs on past it
+* for a stale detector to show. read on a 2 ns grid
 reset
 alter vbit0 dc = 0
 alter vbit1 dc = 0
@@ -188,21 +201,25 @@ alter vbit4 dc = 1
 alter vwhich dc = 0
 alter vensel dc = 2
 alter rdrive = 10
-tran 2n 50u 0 2n
+tran 2n 56u 0 2n
 set stale_run = $curplot
-linearize v(osc_ok)
+linearize v(osc_ok) v(clk)
 let ok = v(osc_ok) gt $vddv/2
+let clock_high = v(clk) gt $vddv/2
 let before = mean(ok[15500,16000])
-let stale_ns = 8002*mean(ok[18000,22000])
-let after = mean(ok[24500,25000])
+let stale_ns = 14002*mean(ok[18000,25000])
+let clock_ns = 14002*mean(clock_high[18000,25000])
+let after = mean(ok[27500,28000])
 let last = time[length(time)-1]*1e6
 echo "osc_ok_high_before_en_falls = $&before"
 echo "osc_ok_high_at_end = $&after"
 echo "stale_flag_time_ns = $&stale_ns"
-if last > 49.9
+echo "quiet_clock_time_ns = $&clock_ns"
+if last > 55.9
   if before > 0.99
     if after > 0.99
       echo "stale_flag_ns = $&stale_ns"
+      echo "quiet_clock_ns = $&clock_ns"
     end
   end
 end
@@ -212,6 +229,7 @@ if $short = 0
   if $unsettled = 0
     echo "settle_us = $worst"
   end
+  echo "false_flag_ns = $false_flag"
 end
 echo "unsettled_nodes = $unsettled"
 echo "stopped_short = $short"

@@ -38,11 +38,25 @@ xm19 drive stage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 nf=1 ad=0.2436
 xm20 OSC_OK drive VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outleaks the pfet at low supply
 xm21 OSC_OK drive VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ longer l for less leakage at low supply
 
-* power-down
-* stage held low puts drive high and OSC_OK low whatever the pair does
+* power-down and arming
+* stage held low puts drive high and OSC_OK low whatever the pair does. it is held so while
+* EN is low and for about 7 us after VBN comes up, because the detector's REF and PEAK start
+* from zero together and REF, on four sink stacks, can pass under PEAK for half a microsecond
+* at ss, -40 C before either settles: the arm node charges from a VBN copy once the bias is up,
+* whether EN, the supply or the reference came last, and is discharged while EN is low
 xenable_p enable_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xenable_n enable_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoff_stage stage enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outpulls the 1 uA pull-up mirror
 xoff_pbias pbias EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail off
+xarm_sink1 arm_diode VBN arm_s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four, about 0.26 uA, as the stage keeper
+xarm_sink2 arm_s1 VBN arm_s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four
+xarm_sink3 arm_s2 VBN arm_s3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four
+xarm_sink4 arm_s3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four
+xarm_diode arm_diode arm_diode VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xarm_copy arm arm_diode VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1:1, charges the arm capacitor
+xarm_cap arm VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF, linear, so the delay is c v/i: 7 us at tt to the inverter's trip
+xarm_reset arm enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 2 pF in nanoseconds as EN falls
+xready_p hold_off arm VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, to limit the crowbar while arm ramps through
+xready_n hold_off arm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, to limit the crowbar while arm ramps through
+xoff_stage stage hold_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outpulls the 1 uA pull-up mirror
 
 .ends

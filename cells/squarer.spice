@@ -1,5 +1,5 @@
 * squarer: ac-coupled self-biased inverter chain, XI sine to CLK, with a glitch-free enable
-.subckt squarer VDD VSS XI CLK EN
+.subckt squarer VDD VSS XI CLK EN OK
 
 * coupling
 xc1 XI in sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.40 pF, 0.45 pF at cap high, keeps XI load under 0.5 pF
@@ -40,17 +40,26 @@ xgate_pc CLK n3 gate_mid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=
 xgate_nc CLK n3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 fF edges under 0.3 ns
 xgate_nh CLK hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* clock enable: EN and OSC_OK (port OK), so CLK starts only once the amplitude is real and
+* the input's bias has settled after EN rises, and stops when the flag falls
+xok_n1 ok_b EN ok_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xok_n2 ok_mid OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xok_p1 ok_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xok_p2 ok_b OK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoki_p wanted ok_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoki_n wanted ok_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * enable flip-flop, clocked as n3 rises, which is when CLK falls
-* EN is sampled by a master latch open while n3 is low and passed on by a slave open while n3
-* is high, so the sampled enable changes only while CLK is held low by n3
+* the clock enable is sampled by a master latch open while n3 is low and passed on by a slave
+* open while n3 is high, so the sampled enable changes only while CLK is held low by n3
 xck_p clock_b n3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xck_n clock_b n3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xckb_p clock clock_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xckb_n clock clock_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * master
-xma_tn EN clock_b master VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xma_tp EN clock master VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xma_tn wanted clock_b master VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xma_tp wanted clock master VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmb_p master_b master VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmb_n master_b master VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmf_p master_fb master_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
@@ -70,10 +79,10 @@ xh_n hold enabled VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 xsk_tn hold clock_b slave VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper while n3 is low
 xsk_tp hold clock slave VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* clear, once EN has been low for about 0.25 us
+* clear, once the clock enable has been low for about 0.25 us
 * with no oscillation n3 may never rise, and the flip-flop would keep the chain running; the
 * delay is over twice the 94 ns that the last full pulse can take to end after EN falls
-xdelay EN late VSS sky130_fd_pr__res_high_po_0p35 l=400 $ about 400 kohm
+xdelay wanted late VSS sky130_fd_pr__res_high_po_0p35 l=400 $ about 400 kohm
 xdelay_cap VSS late VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.9 pF, inverted while late is high
 xclear_p clear late VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclear_n clear late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -31,7 +31,7 @@ vinput iin_mirror iin 0
 voutput xo_mirror xo 0
 xpeak vdd_peak 0 xi vbn peak ref en peakdet
 xcomp vdd_comp 0 peak ref vbn osc_ok en comparator
-xsquare vdd_square 0 xi clk en squarer
+xsquare vdd_square 0 xi clk en osc_ok squarer
 cwire_iin iin 0 50f
 cwire_vbn vbn 0 100f
 cwire_xi xi 0 80f

@@ -153,6 +153,26 @@ def case_not_running_before(work):
     return ["clk_stop_cycles printed with the flag low before en fell"] if "clk_stop_cycles" in figures else []
 
 
+def case_restart(work):
+    # en rises at 1 us and falls at 2.4 us, too late for a stop to be judged, and the clock
+    # starts at 1.5 us on a period boundary (full pulses, 50%), or a fifth of a period before a
+    # pulse ends (a first pulse of 20%), or never
+    problems = []
+    for name, start, expected in (("clean", 24 * PERIOD, 50.0), ("runt", 24.3 * PERIOD, 20.0),
+                                  ("never", 1.0, None)):
+        path = work / f"restart_{name}.txt"
+        write(path, 2.5e-6, lambda t: VDD if 1e-6 <= t < 2.4e-6 else 0.0, lambda t: square(t, start, 1.0),
+              lambda t: 0.0)
+        code, figures, out = run(path)
+        got = figures.get("clk_restart_pulse_min_pct")
+        if expected is None:
+            if got is not None:
+                problems.append(f"{name}: clk_restart_pulse_min_pct printed ({got}) with no clock")
+        elif got is None or abs(got - expected) > 1.0:
+            problems.append(f"{name}: clk_restart_pulse_min_pct = {got}, expected {expected}")
+    return problems
+
+
 def case_bad_inputs(work):
     problems = []
     missing = work / "missing.txt"
@@ -176,7 +196,8 @@ def main():
         misses = {line.split()[0] for line in misses_file.read_text().splitlines()
                   if line.strip() and not line.startswith("#")}
     cases = [case_clean_stop_in_high, case_runt, case_late_stop, case_worst_in_either_order,
-             case_flag_stays_high, case_clock_stuck_high, case_not_running_before, case_bad_inputs]
+             case_flag_stays_high, case_clock_stuck_high, case_not_running_before, case_restart,
+             case_bad_inputs]
     failed = 0
     with tempfile.TemporaryDirectory() as folder:
         for case in cases:

@@ -8,7 +8,7 @@ xmirror VDD VSS iin XO vbn gate_line gate_line cascode_bias cascode_bias cascode
 xamp XI XO VSS amp
 xpeak VDD VSS XI vbn peak ref EN peakdet
 xcomp VDD VSS peak ref vbn OSC_OK EN comparator
-xsquare VDD VSS XI CLK EN squarer
+xsquare VDD VSS XI CLK EN OSC_OK squarer
 
 * estimated wire loads
 cwire_iin iin VSS 50f

@@ -65,6 +65,7 @@ the flag's edges after EN falls, on waveforms written by the test:
 | powerdown_late_stop | three more periods after EN falls read 2.75 periods |
 | powerdown_worst_in_either_order | the later stop is kept whether its event comes first or second, and each window ends where EN rises again |
 | powerdown_flag_stays_high, powerdown_clock_stuck_high, powerdown_not_running_before | a flag that never falls, a clock left high, or a flag low before EN falls voids the figures |
+| powerdown_restart | after EN rises the clock restarts with full pulses (50%), with a first pulse a fifth of a period long (20%), or not at all (no figure) |
 | powerdown_bad_inputs | a missing or garbled waveform, or one where EN never falls, fails the script with no figure |
 
 `python3 tests/merge_fingers_test.py` checks layout/merge_fingers.py, which merges the parallel
