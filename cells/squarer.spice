@@ -52,8 +52,15 @@ xoki_n wanted ok_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 * enable flip-flop, clocked as n3 rises, which is when CLK falls
 * the clock enable is sampled by a master latch open while n3 is low and passed on by a slave
 * open while n3 is high, so the sampled enable changes only while CLK is held low by n3
-xck_p clock_b n3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xck_n clock_b n3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the flip-flop's clock lags n3 by two slow inverters: clocked from n3 itself, the slave's
+* pmos began to open while n3 was still low at the output gate, and the first pulse after the
+* enable came was 0.9 ns long at tt
+xlag1_p n3_lag1 n3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlag1_n n3_lag1 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlag2_p n3_lag n3_lag1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlag2_n n3_lag n3_lag1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xck_p clock_b n3_lag VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xck_n clock_b n3_lag VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xckb_p clock clock_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xckb_n clock clock_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -88,8 +95,7 @@ xclearb_p clear_b clear VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.
 xclearb_n clear_b clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * the clear resets both latches, never the output gate, so its slow release changes nothing
-* until n3 next rises: the first version cleared the output nor, and a release while n3 was low
-* set the enable at once and gave a 0.9 ns pulse at tt
+* until n3 next rises
 xreset_master master clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_slave slave clear_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -370,3 +370,210 @@ No row of the specification failed. Its findings:
      - The cell is the reference. M7 is left out because Ms1 takes its gate from the
        self-biased Ms2 (see the design notes).
      - Covered: the osc bench prints the supply current at tt.
+
+Review of the signed-off design
+-------------------------------
+
+The design with the mirror and the DAC drawn was read as a whole, and the suspect cases were
+run in private copies, one bench at one corner. Figures in the last column are from ``signoff
+sim`` of the bench named, at the corner named, on the extracted mirror and DAC, unless the
+entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - F9
+     - The load capacitance (7.73 to 8.26 pF) and the frequency (16.0015 to 16.0019 MHz) in
+       the datasheet came from negres's reactance at full small-signal gm, that is at
+       start-up. In steady oscillation the df bench closes its branch near 1067 ohm, about
+       9.3 pF and 40 to 66 ppm lower.
+     - high
+     - df prints ``load_cap_pf``, ``clock_mhz`` and ``clock_error_ppm`` from its closed
+       branch at the steady amplitude, with the branch's reactance corrected for the
+       trapezoidal rule (k^2 w L - 1/(w C), k = tan(w h/2)/(w h/2) at 1 ns). negres prints
+       its values as ``startup_load_cap_pf``, ``startup_clock_mhz`` and
+       ``startup_clock_error_ppm``.
+     - Covered: df_tanh expects 8.986 pF and +63.30 ppm, the two-node network at the stand-in's
+       describing function, and reads 8.980 pF. At tt df reads 9.26 pF and +53.4 ppm where
+       negres reads 8.02 pF at start-up.
+   * - F10
+     - The search stops at the detector's falling threshold, so at ss_hot it can write a code
+       (code 0 settles at 0.143 V) that restarts under every sample's rising threshold, and
+       OSC_OK never rises after the next power-up.
+     - high
+     - trim's functional mode boosts the drive to code 31 from reset or EN rising until the
+       synchronised OSC_OK has been high for HOLD cycles, then hands over to the trimmed code,
+       re-arms on a fall of the flag and locks at 31 after three re-arms (doc/trim.rst).
+       ``make margin`` runs df at codes 0 to 6 at ss_hot, ss_cold and tt beside the flag's
+       thresholds over 30 mismatch samples and prints the smallest MARGIN, which the
+       datasheet gives.
+     - Covered: the logic bench's cases restart_without_boost (a 100 ohm crystal whose written
+       code settles at 0.145 V: OSC_OK never rises) and restart_with_boost (it rises and stays
+       high at the written code); the fault trim_rearm_unbounded. The margin run is recorded
+       in the datasheet.
+   * - F11
+     - osc averaged the supply current at 0.27 to 0.30 V of amplitude, and no document said
+       that IREF's 10 uA comes from its own supply.
+     - low
+     - df prints ``idd_ua`` at the steady amplitude, with CLK driving 50 fF, and ``iref_ua``
+       from the reference's own supply; the project row supply_current_steady holds the
+       former. osc keeps ``idd_ua`` for the specification's row, stated as the current near
+       0.3 V of amplitude.
+     - Covered: df_tanh expects the stand-in's 150 uA and 10.008 uA. At tt df reads 327.6 uA
+       and 10.01 uA. ``make supply-split`` gives the split by block.
+   * - F12
+     - With the feedback resistor open, negres printed -54 ohm from a failed operating point,
+       osc's running check passed on its kick's ring, and df ended on an index error past its
+       last segment.
+     - medium
+     - negres takes an operating point at each code and prints nothing unless XI's DC is
+       within 5 mV of XO's and the reference is live. osc does the same before its transient
+       and needs the envelope to hold or grow. df's run covers its last segment, and it stops
+       at segment 8 when XI's DC is still 200 mV from XO's and closing by under 3% a segment.
+       flag runs no transient from a void operating point.
+     - Covered: negres_cells_rf_open, osc_cells_rf_open, df_cells_rf_open and
+       flag_cells_rf_open run the project's own cells with the patch amp_rf_open.patch (Rf left
+       out) and must print no figure; osc_decaying voids the growth of a decaying envelope.
+   * - F13
+     - Of 408 uA at tt, code 16, only 123 uA reached the amplifier; the bias generator took
+       121 uA.
+     - medium
+     - The generator's replica and copies run at 1/16 scale (the start-up detector copy at
+       1/64), and the squarer's replica and first stage at L = 4 um. The target is the plan's
+       330 uA (review finding P4 moved it from 300 uA).
+     - Covered: the project row supply_current_steady (at most 330 uA at tt) and the mirror's
+       rows, which hold (mirror bench, loop bench, 30 mismatch samples).
+   * - F14
+     - Each PMOS row of the drawn mirror takes its supply current through one 0.5 um metal3
+       wire and a single via2 cut.
+     - medium
+     - Open: the straps of every drawn cell are sized to the kit's current-density rules when
+       the remaining blocks are drawn. It is listed in signoff/pending.
+     - None yet.
+
+Of the lesser points, the stretch row's margin and the flow's fast Liberty corner at 1.95 V
+stand as they were. The datasheet's pin table now names the ports of the drawn cells that the
+level above joins.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - P1
+     - A 5-bit bank of 0.15 pF units cannot meet both the range and a 2 ppm step.
+     - high
+     - Open: the load-capacitor bank is not built yet. It is listed in signoff/pending.
+     - None yet.
+   * - P2
+     - A drive code found at one end of the bank keeps about 60% of its -R at the other.
+     - high
+     - Open, with the bank. It is listed in signoff/pending.
+     - None yet.
+   * - P3
+     - IREF is the gate line of every DAC finger: with the reference leg off, IREF's 10 uA
+       lifts it to VDD and about 0.1 mA flows.
+     - high
+     - An NMOS from IREF to VSS (4/0.5 um) is on while EN is low and takes the current at 3 to
+       8 mV.
+     - Covered: powerdown_current and powerdown_current_fast_hot read VDD's current with EN low
+       with the reference flowing and stopped (3.6 nA at tt, 0.47 uA at ff, 85 C, 1.98 V).
+   * - P4
+     - Scaling the generator cannot reach 300 uA.
+     - medium
+     - The goal is 330 uA at tt, code 16, at the steady amplitude.
+     - Covered: supply_current_steady.
+   * - P5
+     - With EN low, PEAK and REF keep their charge, so OSC_OK rises for 5 to 8 us after EN with
+       no oscillation; a boost that re-arms only at reset never recovers.
+     - medium
+     - PEAK and REF are discharged while EN is low, the comparator is armed some 7 us after
+       the bias comes up (finding E3 below), and trim's boost re-arms on every fall of the
+       flag, with a bound of three re-arms.
+     - Covered: the start-up bench's last case (XI swinging, EN low as the swing stops, EN
+       high with XI quiet for 14 us) prints ``stale_flag_ns``, held at 0 by the row
+       flag_after_enable; on a copy with the two discharge switches removed and before the
+       comparator was armed it read 6168 ns at tt. The logic bench's case
+       trimmed_code_never_sustains and the fault trim_rearm_unbounded.
+
+Review of the enable, power-down and boost
+------------------------------------------
+
+Before the remaining cells are drawn, the enable and power-down of every cell and trim's boost
+were reviewed by one reviewer who read only the specification, the plan and the changed cells,
+and ran decks of its own at the corners and at ss and ff at both temperature ends. Its
+findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - E1
+     - With EN toggled while XI still swings, the squarer's input relaxes from VDD through its
+       1 Mohm feed after EN rises, and CLK gave low pulses of 11 to 21 ns for about a
+       microsecond.
+     - medium
+     - CLK's enable flip-flop samples EN and OSC_OK together, so CLK starts only once the flag
+       is high, some 7 us after the bias, when the input has settled.
+     - Covered: the power-down bench restarts EN with XI swinging and prints
+       ``clk_restart_pulse_min_pct`` (row clock_restart_pulse, at least 40%).
+   * - E2
+     - With no oscillation, XI's DC settling after EN rises carried the squarer's input across
+       its trip point and CLK toggled, with a 7.6 ns pulse at ff, 85 C, 1.6 V.
+     - medium
+     - As E1: CLK is held low while OSC_OK is low.
+     - Covered: the start-up bench's last case prints ``quiet_clock_ns`` (row
+       clock_after_enable, 0 ns).
+   * - E3
+     - With no oscillation, OSC_OK went high 1.77 to 2.30 us after EN rose at ss, -40 C: the
+       comparator came up before the detector, and REF, on four sink stacks, passed under
+       PEAK. The same happened when IREF arrived after EN.
+     - high
+     - The comparator holds OSC_OK low until an arming node, charged from a VBN copy
+       (0.26 uA into 2 pF), crosses its inverter's trip some 7 us after the bias comes up,
+       whichever of EN, the supply and the reference comes last; EN low discharges it.
+     - Covered: the start-up bench prints ``false_flag_ns``, the time OSC_OK is high with XI
+       quiet over every ramp case (row flag_false_start, 0 ns), and ``stale_flag_ns`` after EN
+       rises again.
+   * - E4
+     - A START while EN was low was dropped with DONE and FAIL left from the previous search,
+       and a search cut off by EN falling left DONE and FAIL low for good.
+     - medium
+     - See doc/trim.rst.
+     - Covered: logic bench cases (doc/trim.rst).
+   * - E5
+     - EN pulses shorter than a TCLK period could count as failed hand-overs, the re-arm count
+       never cleared while EN stayed high, and LOAD did not reach CODE once locked.
+     - low
+     - See doc/trim.rst.
+     - Covered: logic bench cases (doc/trim.rst).
+   * - E6
+     - HOLD = 0 turns the boost off, so tied-low pins give a start-up of milliseconds.
+     - low
+     - Kept, and stated in the pin table and in doc/trim.rst.
+     - Covered: the logic bench's hold0_no_boost case.
+
+Checked and holding, from the reviewer's own runs: VDD's current with EN low (2.5 nA at tt,
+0.52 uA at ff, 85 C, 1.98 V, with IREF at 0 or 10 uA and the code at 16 or 31), and 0.60 uA with
+the crystal still ringing at 0.49 V; CLK's stop at every phase of EN's fall (high pulses 31.4 to
+31.6 ns, the last fall at most 63.4 ns after EN); the clear 204 to 248 ns after EN falls; the
+duty at 0.3 V (50.2 to 50.7% over the corners, the input within 1.3 mV of the replica); the
+mirror's and DAC's restart from EN with no zero-current state.
