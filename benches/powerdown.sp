@@ -49,9 +49,11 @@ cok osc_ok 0 10f
 
 .save v(clk) v(osc_ok) v(en) i(vdd)
 
-* gear integration: trapezoidal steps of 1 ns rang on a clock edge at ff, 85 c, 1.98 v and
-* read a 1.6 ns runt that a run at 0.05 ns steps does not show
-.option method=gear
+* gear integration with reltol=1e-4: trapezoidal steps of 1 ns rang on a clock edge at ff,
+* 85 c, 1.98 v and read a 1.6 ns runt, and gear at the default reltol let the squarer's enable
+* latch jump to its other state between two 1 ns steps and read 1% pulses as the clock
+* restarted at ff_cold; steps of 0.02 ns show neither, and neither does this setting
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
