@@ -27,8 +27,9 @@ module trim (
   logic [4:0]  trimmed;
   logic [4:0]  lowest;
   logic        start_seen;
+  logic        loaded;
   logic        flag_meta, flag_sync;
-  logic        enable_meta, enable_sync;
+  logic        enable_catch, enable_meta, enable_sync;
 
   logic [15:0] held;
   logic [1:0]  rearms;
@@ -44,6 +45,14 @@ module trim (
   logic        enable_rise;
   logic        flag_fall;
 
+  // en low clears enable_catch at once, so a pulse shorter than a tclk period is still
+  // seen. enable_catch then changes between edges, and two plain stages follow it, because
+  // enable_sync steers the search and the boost and must change on tclk edges only
+  always_ff @(posedge TCLK or negedge EN) begin
+    if (!EN) enable_catch <= 1'b0;
+    else     enable_catch <= 1'b1;
+  end
+
   // osc_ok and en are asynchronous to tclk
   always_ff @(posedge TCLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -54,7 +63,7 @@ module trim (
     end else begin
       flag_meta   <= OSC_OK;
       flag_sync   <= flag_meta;
-      enable_meta <= EN;
+      enable_meta <= enable_catch;
       enable_sync <= enable_meta;
     end
   end
@@ -69,8 +78,7 @@ module trim (
   assign start_pulse = START && !start_seen;
 
   // HOLD is compared with the count, never loaded into it, so its pins reach one register
-  // through logic and need few hold buffers. held stops at the hand-over, at most at HOLD, so
-  // held_next never wraps
+  // through logic and need few hold buffers
   assign held_next = held + 16'd1;
   assign hold_met = held_next >= HOLD;
 
@@ -92,26 +100,40 @@ module trim (
       count      <= '0;
       lowest     <= FULL_SCALE;
       start_seen <= 1'b0;
+      loaded     <= 1'b0;
     end else begin
       start_seen <= START;
+      loaded     <= 1'b0;
 
       case (state)
         IDLE: begin
-          if (TEST && enable_sync && start_pulse) begin
-            state   <= SETTLING;
-            trimmed <= FULL_SCALE;
-            lowest  <= FULL_SCALE;
-            count   <= SETTLE;
-            DONE    <= 1'b0;
-            FAIL    <= 1'b0;
+          if (TEST && start_pulse) begin
+            // with the oscillator off no code can be read, so the search ends at once as
+            // failed and the last result is not left on DONE
+            DONE <= 1'b1;
+            FAIL <= 1'b1;
+            if (enable_sync) begin
+              state   <= SETTLING;
+              trimmed <= FULL_SCALE;
+              lowest  <= FULL_SCALE;
+              count   <= SETTLE;
+              DONE    <= 1'b0;
+              FAIL    <= 1'b0;
+            end
           end else if (!TEST && LOAD) begin
             trimmed <= TRIM;
+            loaded  <= 1'b1;
           end
         end
 
+        // code holds where it is if en or test falls mid-search. en falling ends the
+        // search as failed, test falling leaves done and fail low
         SETTLING: begin
-          // code holds where it is if test or en falls mid-search
-          if (!TEST || !enable_sync) begin
+          if (!enable_sync) begin
+            state <= IDLE;
+            DONE  <= 1'b1;
+            FAIL  <= 1'b1;
+          end else if (!TEST) begin
             state <= IDLE;
           end else if (count != 0) begin
             count <= count - 16'd1;
@@ -121,7 +143,11 @@ module trim (
         end
 
         READING: begin
-          if (!TEST || !enable_sync) begin
+          if (!enable_sync) begin
+            state <= IDLE;
+            DONE  <= 1'b1;
+            FAIL  <= 1'b1;
+          end else if (!TEST) begin
             state <= IDLE;
           end else if (flag_sync) begin
             lowest <= trimmed;
@@ -151,7 +177,8 @@ module trim (
   end
 
   // start-up boost, functional mode only: code 31 from en rising until the flag has been
-  // high for HOLD cycles, re-armed when the flag falls after a hand-over
+  // high for HOLD cycles, re-armed when the flag falls after a hand-over. held counts the
+  // flag's steady cycles after the hand-over too, and 65536 of them clear the re-arm count
   always_ff @(posedge TCLK or negedge RST_N) begin
     if (!RST_N) begin
       BOOST        <= 1'b0;
@@ -175,21 +202,39 @@ module trim (
         BOOST  <= 1'b0;
         locked <= 1'b0;
         rearms <= '0;
+        held   <= '0;
       end else if (enable_rise) begin
         BOOST <= 1'b1;
         held  <= '0;
       end else if (locked) begin
+        // a load leaves the lock through a boost with the new trimmed code
         BOOST <= 1'b1;
+        if (loaded) begin
+          locked <= 1'b0;
+          held   <= '0;
+        end
       end else if (BOOST) begin
-        held <= flag_sync ? held_next : '0;
-        if (flag_sync && hold_met) BOOST <= 1'b0;
+        if (!flag_sync) begin
+          held <= '0;
+        end else if (hold_met) begin
+          BOOST <= 1'b0;
+          held  <= '0;
+        end else begin
+          held <= held_next;
+        end
       end else if (flag_fall) begin
-        // the last re-arm holds code 31 until en rises again or reset
+        // the last re-arm holds code 31 until en rises again, a load or reset
         BOOST  <= 1'b1;
         held   <= '0;
         rearms <= rearms + 2'd1;
         if (rearms == LAST_REARM - 2'd1) locked <= 1'b1;
+      end else begin
+        held <= flag_sync ? held_next : '0;
+        if (flag_sync && held == 16'hffff) rearms <= '0;
       end
+
+      // a new trimmed code gets its own three tries
+      if (loaded) rearms <= '0;
     end
   end
 
