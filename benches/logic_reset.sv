@@ -110,6 +110,17 @@ module logic_reset;
       clock(10, "flag low after the hand-over");
     end
 
+    // a load leaves the lock, then an en pulse between two edges starts a boost
+    osc_ok = 1;
+    trim_code = 5'd5;
+    load = 1;
+    clock(1, "load while locked");
+    load = 0;
+    clock(10, "boost after the load, and hand-over");
+    #100 en = 0;
+    #100 en = 1;
+    clock(10, "en pulse shorter than a clock period");
+
     $display("reset: %0d checks", checks);
     $display("unknown_outputs = %0d", $countones(unknown));
     $display("reset test finished");

@@ -7,6 +7,8 @@ module logic_tb;
   localparam real DEAD_OHM = 1e4;
 
   localparam int HOLD_CYCLES = 200;
+  localparam int EN_LATENCY = 3;
+  localparam int STEADY_CLEAR = 65536;
 
   logic        tclk = 0;
   logic        rst_n;
@@ -63,6 +65,9 @@ module logic_tb;
   end
 
   always @(code) code_changes++;
+
+  int load_edge = -1;
+  always @(posedge tclk) if (load === 1'b1) load_edge = cycle;
 
   always @(posedge boost) begin
     boost_rise_edge = cycle;
@@ -215,13 +220,22 @@ module logic_tb;
     return steady_v > model.flag_fall_v && steady_v < model.flag_rise_v;
   endfunction
 
-  // a whole search from a quenched oscillator, judged on the settled flags
+  // a whole search from a quenched oscillator, judged on the settled flags. With en_lead
+  // of 0 or more, en is low for 10 cycles first and start is taken en_lead edges after the
+  // edge that first sees en high
   task automatic settled_search(input string name, input real esr, input int margin_code,
-                                input string posed);
+                                input string posed, input int en_lead = -1);
     logic [31:0] high;
     int reads;
     string note, unposed;
     quench();
+    if (en_lead >= 0) begin
+      @(negedge tclk);
+      en = 0;
+      idle(10);
+      en = 1;
+      idle(en_lead - 1);
+    end
     launch(esr, margin_code, SETTLE_LONG);
     high = steady_flags(1'b0);
     reads = reads_made(high);
@@ -230,6 +244,8 @@ module logic_tb;
       wait_done(search_limit(SETTLE_LONG));
     join
     note = $sformatf("esr %0.0f ohm, lowest sustaining code %0d", esr, model.lowest_sustaining_code());
+    if (en_lead >= 0)
+      note = {note, $sformatf(", start taken %0d edges after en is first seen high", en_lead)};
     if (search_fails(high))
       note = {note, $sformatf(", steady amplitude %0.3f V at code 31 against a rise threshold of %0.3f V",
                               model.steady_amplitude(31), model.flag_rise_v)};
@@ -269,6 +285,26 @@ module logic_tb;
                      held, envelope_v, esr));
   endtask
 
+  // settle of zero with the oscillator running at code 31: no read has time to see a change,
+  // and the search ends with a valid result
+  task automatic running_search(input string name);
+    int deadline;
+    @(negedge tclk);
+    test = 0;
+    en = 1;
+    model.esr_ohm = 300.0;
+    pulse_load(5'd31);
+    deadline = cycle + 200000;
+    while (!osc_ok && cycle < deadline) @(posedge tclk);
+    idle(SETTLE_LONG);
+    launch(300.0, 2, 0);
+    fork
+      watch_reads(0);
+      wait_done(search_limit(0));
+    join
+    report(name, search_code(read_flags, 2), 1'b1, search_fails(read_flags),
+           cycles_to_done(read_count, 0), seen_cycles(), "esr 300 ohm, expected from the flag at the read times");
+  endtask
 
   // functional mode
 
@@ -305,6 +341,31 @@ module logic_tb;
     power_up();
   endtask
 
+  // en low for 100 ns, ending 50 ns before a tclk edge, so that no edge samples it. The
+  // model's flag falls with en and rises again at its next step, so the flag's synchroniser
+  // does see it low at that edge
+  int glitch_edge;
+
+  task automatic en_glitch();
+    @(negedge tclk);
+    #350 en = 0;
+    #100 en = 1;
+    @(posedge tclk);
+    glitch_edge = cycle;
+  endtask
+
+  // the 10 kohm crystal until the flag falls, then the boost's re-arm brings it up again
+  task automatic drop_flag(input real esr);
+    int deadline, falls;
+    falls = boost_falls;
+    model.esr_ohm = DEAD_OHM;
+    deadline = cycle + 1000;
+    while (osc_ok !== 1'b0 && cycle < deadline) @(posedge tclk);
+    model.esr_ohm = esr;
+    wait_boost_falls(falls + 1, 5000);
+    idle(1000);
+  endtask
+
   task automatic wait_boost_falls(input int falls, input int limit);
     int deadline;
     deadline = cycle + limit;
@@ -326,7 +387,7 @@ module logic_tb;
                      running(code, boost, osc_ok), boost_rises, boost_falls, flag_rises);
   endfunction
 
-  // the boost rises two cycles after the edge that first sees en high, hands over on the
+  // the boost rises three cycles after the edge that first sees en high, hands over on the
   // hold-th edge after the synchronised flag rose, and re-arms three edges after the flag
   // is first seen low
   function automatic logic handed_over_on_time();
@@ -364,7 +425,8 @@ module logic_tb;
     logic posed, pass;
     string note;
     posed = never_sustains(0);
-    note = posed_note;
+    note = $sformatf("%s, steady amplitude %0.3f V at code 31, R %0.1f ohm at code 0", posed_note,
+                     model.steady_amplitude(31), model.negres_ohm(0, 0.0));
     if (!posed) note = {note, ", unposed: code 0 sustains or code 31 does not raise the flag"};
     bound = lock_bound(0, HOLD_CYCLES);
     wait_boost_falls(3, bound + 1000);
@@ -401,21 +463,7 @@ module logic_tb;
     settled_search("fail_at_full_scale", 5000.0, 0, "");
     settled_search("esr20_code0_reached", 20.0, 3, "code 0");
 
-    // settle of zero with the oscillator running: no read has time to see a change
-    @(negedge tclk);
-    test = 0;
-    model.esr_ohm = 300.0;
-    pulse_load(5'd31);
-    deadline = cycle + 200000;
-    while (!osc_ok && cycle < deadline) @(posedge tclk);
-    idle(SETTLE_LONG);
-    launch(300.0, 2, 0);
-    fork
-      watch_reads(0);
-      wait_done(search_limit(0));
-    join
-    report("settle0_running", search_code(read_flags, 2), 1'b1, search_fails(read_flags),
-           cycles_to_done(read_count, 0), seen_cycles(), "esr 300 ohm, expected from the flag at the read times");
+    running_search("settle0_running");
 
     // the flag rises in the last cycle of the settle count: time the rise from the floor,
     // then search again with exactly that many cycles
@@ -544,11 +592,11 @@ module logic_tb;
     wait_boost_falls(1, 20000);
     idle(30000);
     pass = posed && boost_rises == 1 && boost_falls == 1 && flag_rises == 1 && flag_fall_edge < 0
-           && boost_rise_edge == en_rise_edge + 2 && handed_over_on_time()
+           && boost_rise_edge == en_rise_edge + EN_LATENCY && handed_over_on_time()
            && code === written && boost === 1'b0 && osc_ok === 1'b1;
     verdict("restart_with_boost", pass,
-            $sformatf("%s held 30 ms after one hand-over, boost at en + 2, hand-over at flag + %0d",
-                      running(written, 1'b0, 1'b1), HOLD_CYCLES + 1),
+            $sformatf("%s held 30 ms after one hand-over, boost at en + %0d, hand-over at flag + %0d",
+                      running(written, 1'b0, 1'b1), EN_LATENCY, HOLD_CYCLES + 1),
             {running_now(), ", ", timing_seen()},
             $sformatf("esr 100 ohm, hold %0d, envelope %0.3f V after 30 ms", HOLD_CYCLES, model.amplitude_v));
 
@@ -616,11 +664,11 @@ module logic_tb;
     power_up();
     wait_boost_falls(1, 20000);
     idle(5000);
-    pass = early && boost_rises == 1 && boost_falls == 1 && boost_rise_edge == en_rise_edge + 2
+    pass = early && boost_rises == 1 && boost_falls == 1 && boost_rise_edge == en_rise_edge + EN_LATENCY
            && handed_over_on_time() && code === 5'd16 && boost === 1'b0 && osc_ok === 1'b1;
     verdict("en_low_during_boost", pass,
-            $sformatf("%s with en low, then %s, boost at en + 2, hand-over at flag + %0d",
-                      running(5'd16, 1'b0, 1'b0), running(5'd16, 1'b0, 1'b1), HOLD_CYCLES + 1),
+            $sformatf("%s with en low, then %s, boost at en + %0d, hand-over at flag + %0d",
+                      running(5'd16, 1'b0, 1'b0), running(5'd16, 1'b0, 1'b1), EN_LATENCY, HOLD_CYCLES + 1),
             $sformatf("%s with en low, then %s, %s", early_seen, running_now(), timing_seen()),
             $sformatf("esr 150 ohm, trim 16, en low %0d cycles into the hold", HOLD_CYCLES / 2));
 
@@ -634,11 +682,11 @@ module logic_tb;
       wait_boost_falls(k + 2, 20000);
     end
     idle(2000);
-    pass = boost_rises == 5 && boost_falls == 5 && boost_rise_edge == en_rise_edge + 2
+    pass = boost_rises == 5 && boost_falls == 5 && boost_rise_edge == en_rise_edge + EN_LATENCY
            && handed_over_on_time() && code === 5'd16 && boost === 1'b0 && osc_ok === 1'b1;
     verdict("en_toggles_after_handover", pass,
-            $sformatf("%s, boost rose and fell 5 times, the last boost at en + 2, hand-over at flag + %0d",
-                      running(5'd16, 1'b0, 1'b1), HOLD_CYCLES + 1),
+            $sformatf("%s, boost rose and fell 5 times, the last boost at en + %0d, hand-over at flag + %0d",
+                      running(5'd16, 1'b0, 1'b1), EN_LATENCY, HOLD_CYCLES + 1),
             {running_now(), ", ", timing_seen()}, "esr 150 ohm, trim 16, en low 1 ms four times");
 
     // load in the hold count changes neither the boost nor the hand-over's time
@@ -687,7 +735,81 @@ module logic_tb;
             $sformatf("%s in test mode, then %s", early_seen, running_now()),
             "esr 150 ohm, trim 16, test high 100 cycles after en");
 
-    // en low in mid-search ends it with no done, and start is ignored until en is back
+    // en low pulses that no tclk edge samples, each with a drop of the flag that one does:
+    // each is an en cycle with a boost of its own, never a failed hand-over
+    functional_start(150.0, 5'd16, HOLD_CYCLES);
+    wait_boost_falls(1, 20000);
+    idle(2000);
+    clear_watch();
+    early = 1'b1;
+    for (int k = 0; k < 4; k++) begin
+      en_glitch();
+      wait_boost_falls(k + 1, 5000);
+      early = early && boost_rise_edge == glitch_edge + EN_LATENCY
+              && boost_fall_edge == boost_rise_edge + HOLD_CYCLES;
+      idle(1000);
+    end
+    pass = early && boost_rises == 4 && boost_falls == 4 && flag_rises == 4 && code === 5'd16
+           && boost === 1'b0 && osc_ok === 1'b1;
+    verdict("en_pulses_shorter_than_tclk", pass,
+            $sformatf("%s, boost rose and fell 4 times, each boost at the pulse + %0d and its hand-over %0d later",
+                      running(5'd16, 1'b0, 1'b1), EN_LATENCY, HOLD_CYCLES),
+            $sformatf("%s, %s the timing, the last boost at the pulse + %0d and its hand-over %0d later",
+                      running_now(), early ? "every boost met" : "a boost missed",
+                      boost_rise_edge - glitch_edge, boost_fall_edge - boost_rise_edge),
+            "esr 150 ohm, trim 16, en low for 100 ns 50 ns before a tclk edge four times, 1 ms apart");
+
+    // two re-arms, then a steady flag for longer than the 65536-cycle count, then two more
+    functional_start(150.0, 5'd16, HOLD_CYCLES);
+    wait_boost_falls(1, 20000);
+    idle(2000);
+    clear_watch();
+    drop_flag(150.0);
+    drop_flag(150.0);
+    idle(STEADY_CLEAR - 1000 + 5000);
+    drop_flag(150.0);
+    drop_flag(150.0);
+    pass = boost_rises == 4 && boost_falls == 4 && code === 5'd16 && boost === 1'b0 && osc_ok === 1'b1;
+    verdict("rearm_count_clears", pass,
+            $sformatf("%s after four re-arms and four hand-overs", running(5'd16, 1'b0, 1'b1)),
+            running_now(),
+            $sformatf("esr 150 ohm, trim 16, the 10 kohm crystal until the flag falls, twice, %0d cycles apart from the second hand-over, twice",
+                      STEADY_CLEAR + 5000));
+
+    // the same count is kept while the flag has been steady for fewer cycles
+    clear_watch();
+    idle(STEADY_CLEAR - 1000 - 5000);
+    drop_flag(150.0);
+    idle(5000);
+    pass = boost_rises == 1 && boost_falls == 0 && code === 5'd31 && boost === 1'b1 && osc_ok === 1'b1;
+    verdict("rearm_count_kept_below_clear", pass,
+            $sformatf("%s, locked at the third re-arm of the count", running(5'd31, 1'b1, 1'b1)),
+            running_now(),
+            $sformatf("the third re-arm %0d cycles after the last hand-over", STEADY_CLEAR - 5000));
+
+    // a load leaves the lock through a boost, and the new code gets three tries of its own
+    clear_watch();
+    pulse_load(5'd9);
+    wait_boost_falls(1, 5000);
+    idle(2000);
+    early = boost_falls == 1 && boost_fall_edge == load_edge + HOLD_CYCLES + 1 && code === 5'd9
+            && boost === 1'b0 && osc_ok === 1'b1;
+    early_seen = running(code, boost, osc_ok);
+    if (boost_falls > 0) early_seen = {early_seen, $sformatf(", hand-over at load + %0d", boost_fall_edge - load_edge)};
+    else early_seen = {early_seen, ", no hand-over"};
+    posed = model.steady_amplitude(9) > model.flag_fall_v;
+    for (int k = 0; k < 3; k++) drop_flag(150.0);
+    idle(5000);
+    pass = posed && early && boost_rises == 3 && boost_falls == 3 && code === 5'd31 && boost === 1'b1
+           && osc_ok === 1'b1;
+    verdict("load_after_lock", pass,
+            $sformatf("%s, hand-over at load + %0d, then %s after two re-arms and hand-overs and a third re-arm",
+                      running(5'd9, 1'b0, 1'b1), HOLD_CYCLES + 1, running(5'd31, 1'b1, 1'b1)),
+            $sformatf("%s, then %s", early_seen, running_now()),
+            $sformatf("esr 150 ohm, trim 9 loaded while locked, steady amplitude %0.3f V at code 9",
+                      model.steady_amplitude(9)));
+
+    // en low in mid-search ends it as failed, with code held
     @(negedge tclk);
     hold = '0;
     quench();
@@ -698,18 +820,46 @@ module logic_tb;
     stop_cycle = cycle;
     idle(2 * (SETTLE_LONG + 2));
     if (high[31] && high[30])
-      report("en_low_mid_search", 5'd29, 1'b0, 1'b0, -1, -1,
+      report("en_low_mid_search", 5'd29, 1'b1, 1'b1, -1, -1,
              $sformatf("esr 300 ohm, en low at cycle %0d of the search", stop_cycle - start_cycle));
     else
       report("en_low_mid_search", 5'dx, 1'bx, 1'bx, -1, -1, "esr 300 ohm, the search ends before the third read");
+
+    // start with en low, or before the synchronised en rises, replaces a valid result at
+    // once with a failed search and changes no code
+    running_search("settle0_before_power_down");
+    written = code;
+    power_down(10);
     pulse_start();
-    idle(SETTLE_LONG + 10);
+    early = code === written && done === 1'b1 && fail === 1'b1;
+    early_seen = outputs(code, done, fail);
     @(negedge tclk);
     en = 1;
     idle(2 * (SETTLE_LONG + 2));
-    report("start_while_powered_down", 5'd29, 1'b0, 1'b0, -1, -1,
-           "a start pulse with en low, then en high for two steps' time");
-    settled_search("search_after_power_down", 300.0, 0, "");
+    pass = early && code === written && done === 1'b1 && fail === 1'b1;
+    verdict("start_while_powered_down", pass,
+            $sformatf("%s at once and after en rises", outputs(written, 1'b1, 1'b1)),
+            $sformatf("%s at once, then %s", early_seen, outputs(code, done, fail)),
+            $sformatf("a start pulse with en low, then en high for two steps' time, after a search that wrote code %0d",
+                      written));
+
+    running_search("settle0_before_en_rises");
+    written = code;
+    power_down(10);
+    power_up();
+    pulse_start();
+    early = code === written && done === 1'b1 && fail === 1'b1;
+    early_seen = outputs(code, done, fail);
+    idle(2 * (SETTLE_LONG + 2));
+    pass = early && code === written && done === 1'b1 && fail === 1'b1;
+    verdict("start_one_cycle_after_en", pass,
+            $sformatf("%s at once and two steps' time later", outputs(written, 1'b1, 1'b1)),
+            $sformatf("%s at once, then %s", early_seen, outputs(code, done, fail)),
+            $sformatf("start taken on the edge after the one that first sees en high, after a search that wrote code %0d",
+                      written));
+
+    // the earliest start that is taken
+    settled_search("search_after_power_down", 300.0, 0, "", EN_LATENCY);
 
     $display("failures = %0d", failures);
     $display("logic bench finished, %0d cases", cases);
