@@ -23,7 +23,7 @@ platform                    sky130hd, RTL read by Yosys's slang frontend
 corners (CORNERS)           slow: sky130_fd_sc_hd__ss_n40C_1v60, fast: sky130_fd_sc_hd__ff_n40C_1v95
 die and core                110 x 110 um die, 90 x 90 um core
 placement density           0.65
-HOLD_SLACK_MARGIN           0.1 ns
+HOLD_SLACK_MARGIN           0 ns
 SETUP_SLACK_MARGIN          0 ns
 OR_SEED                     1 (the detailed router's seed, the flow's only one)
 NUM_CORES                   the machine's core count, at most 4
@@ -61,7 +61,7 @@ TRIM, LOAD, RST_N                    -0.25 ns at least, because the tester drive
                                      minimum is what costs the hold buffers. RST_N is timed
                                      for recovery and removal.
 OSC_OK, EN                           input delay of 0 ns, and a false path to each pin's first
-                                     synchroniser stage (flag_meta, enable_meta) only
+                                     synchroniser stage (flag_meta, enable_catch) only
 CODE, DONE, FAIL, BOOST              output delay of 8 ns at most and -0.25 ns at least for the
                                      tester's strobe, and 50 fF of load for the wire to the DAC
                                      and the output pad
@@ -71,9 +71,14 @@ every path                           derate of 1.05 late and 0.95 early (set_tim
 
 OSC_OK comes from the analog comparator and EN from the microcontroller, and neither has a
 timing relation to TCLK. The path from each to its first synchroniser stage is cut, and the
-second stage is given a full period for the first to resolve. Each exception names that stage
+second stage is given a full period for the first to resolve. EN reaches only the reset pin of
+its first stage (enable_catch), which EN low clears at once, so the cut also covers that
+flop's recovery and removal checks. Its clear-to-output arc is not timed, and the path from it
+to the next stage is timed as an ordinary register path. Each exception names that stage
 alone, so any other load of the pin would still be timed as a tester input. The SDC stops with
-an error unless exactly one first stage (``flag_meta*``, ``enable_meta*``) is found for each.
+an error unless exactly one register (``flag_meta*``, ``enable_catch*``) is found for each.
+Only registers are searched, because the tie cell that drives enable_catch's input is named
+after it.
 
 Timing and violation figures
 ----------------------------
@@ -101,32 +106,35 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/luano.toml flow --corner tt`` on the RTL with
-the start-up boost, on the machine's 8 cores with NUM_CORES = 4 and other simulations running.
+the start-up boost, the EN pulse catcher, the re-arm count's clearing and the refused START,
+on the machine's 8 cores with NUM_CORES = 4 and other simulations running.
 
 ================================= ==================================
 Figure                            Value
 ================================= ==================================
-setup slack, slow                 3.534 ns
-hold slack, slow                  0.673 ns
-setup slack, fast                 9.170 ns
-hold slack, fast                  0.029 ns
+setup slack, slow                 3.549 ns
+hold slack, slow                  0.665 ns
+setup slack, fast                 9.039 ns
+hold slack, fast                  0.024 ns
 router DRC violations             0
 antenna violations                0
 slew, capacitance, fanout         0
-cells (taps included, fill not)   631, of which 82 hold buffers and 61 registers
-cell area                         5448 um2, 69.8% of the core
-wall time                         115 s
-CPU time                          192 s
+cells (taps included, fill not)   668, of which 94 hold buffers and 63 registers
+cell area                         5663 um2, 72.5% of the core
+wall time                         172 s
+CPU time                          309 s
 ================================= ==================================
 
-The worst setup path runs from MARGIN through the saturating adder into the trimmed code
-register, after 8 ns of input delay. It lost 0.87 ns against the search alone (4.40 ns), because
-the register's next value now also depends on the synchronised EN. The hold buffers are there
-because the tester inputs may change up to 0.25 ns before the clock edge, while the clock
-reaches the registers through the tree about 0.3 ns later at the fast corner and 0.9 ns later
-at the slow one. The boost's registers take TEST and the test of HOLD against zero through
-registers of their own, and HOLD is compared with the hold count rather than loaded into it,
-so few of them see a tester pin.
+The worst setup path runs from HOLD through the comparison with the hold count into that
+count's register, after 8 ns of input delay. The hold buffers are there because the tester
+inputs may change up to 0.25 ns before the clock edge, while the clock reaches the registers
+through the tree about 0.3 ns later at the fast corner and 0.9 ns later at the slow one, and
+because a register-to-register path at the fast corner is shorter than the 0.25 ns clock
+uncertainty. The repair found 117 endpoints short of hold. The worst hold path at the fast
+corner is such a register path, from test_seen to flag_last. The boost's registers take TEST
+and the test of HOLD against zero through registers of their own, the boost learns of a LOAD
+through one register, and HOLD is compared with the hold count rather than loaded into it, so
+few of them see a tester pin.
 
 Layout picture
 --------------

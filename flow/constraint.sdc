@@ -19,9 +19,16 @@ set_load 0.05 [all_outputs]
 
 # OSC_OK and EN have no timing relation to TCLK. Each is cut to its first
 # synchroniser stage only, so the second stage gets a full period to resolve, and
-# any other load of the pin is still timed as a tester input.
-foreach {pin stage} {OSC_OK flag_meta EN enable_meta} {
-  set sync_first [get_cells ${stage}*]
+# any other load of the pin is still timed as a tester input. EN's first stage is
+# the flop that EN clears, so the cut covers its recovery and removal checks.
+# Registers only, because the tie cell that feeds enable_catch takes its name.
+foreach {pin stage} {OSC_OK flag_meta EN enable_catch} {
+  set sync_first {}
+  foreach register [all_registers -cells] {
+    if {[string match ${stage}* [get_full_name $register]]} {
+      lappend sync_first $register
+    }
+  }
   if {[llength $sync_first] != 1} {
     error "expected one first synchroniser stage ($stage), found [llength $sync_first]"
   }
