@@ -446,6 +446,25 @@ the 0.25 ns clock uncertainty kept for setup and hold and a minimum delay of -0.
 tester pin for its edge placement, so no check was eased. The routed block then needed 82 hold
 buffers and closed with 0.029 ns of hold slack at the fast corner.
 
+**A START with EN low left the last result on DONE.** The search took START only while the
+synchronised EN was high, so a START with the oscillator off, or in the cycles before EN was
+synchronised, was dropped with DONE and FAIL still showing the previous search, and a search
+cut off by EN left DONE and FAIL low for good. A START with TEST high now clears DONE and
+FAIL, and with the synchronised EN low the search ends on that edge with both high. EN falling
+during a search also ends it with both high and CODE held.
+
+**Short EN pulses counted as failed hand-overs.** EN was sampled by two plain flops, so a low
+pulse between two TCLK edges was missed while the flag it dropped was seen, and three such
+pulses locked CODE at 31. The re-arm count was cleared only with EN, and a LOAD in the locked
+state did not reach CODE. EN low now clears a first flop at once, ahead of two plain
+synchroniser stages, so every pulse is an EN cycle (one cycle more from EN rising to BOOST).
+The count also clears after 65536 cycles of steady flag following a hand-over, and a LOAD
+clears it and leaves the lock through a boost.
+
+**The SDC found two first stages on EN.** Yosys ties enable_catch's input high through a
+conb cell named after the flop, and the SDC's search for ``enable_catch*`` matched both in the
+final database, so the timing script stopped. The search now looks at registers only.
+
 Model
 -----
 
