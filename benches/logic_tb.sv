@@ -8,7 +8,7 @@ module logic_tb;
 
   localparam int HOLD_CYCLES = 200;
   localparam int EN_LATENCY = 3;
-  localparam int STEADY_CLEAR = 65536;
+  localparam int STEADY_LONG = 70536;
 
   logic        tclk = 0;
   logic        rst_n;
@@ -759,33 +759,23 @@ module logic_tb;
                       boost_rise_edge - glitch_edge, boost_fall_edge - boost_rise_edge),
             "esr 150 ohm, trim 16, en low for 100 ns 50 ns before a tclk edge four times, 1 ms apart");
 
-    // two re-arms, then a steady flag for longer than the 65536-cycle count, then two more
+    // two re-arms, then a steady flag for over 65536 cycles, then one more: the count is kept
+    // however long the flag stays high, so the third re-arm locks at code 31
     functional_start(150.0, 5'd16, HOLD_CYCLES);
     wait_boost_falls(1, 20000);
     idle(2000);
     clear_watch();
     drop_flag(150.0);
     drop_flag(150.0);
-    idle(STEADY_CLEAR - 1000 + 5000);
-    drop_flag(150.0);
-    drop_flag(150.0);
-    pass = boost_rises == 4 && boost_falls == 4 && code === 5'd16 && boost === 1'b0 && osc_ok === 1'b1;
-    verdict("rearm_count_clears", pass,
-            $sformatf("%s after four re-arms and four hand-overs", running(5'd16, 1'b0, 1'b1)),
-            running_now(),
-            $sformatf("esr 150 ohm, trim 16, the 10 kohm crystal until the flag falls, twice, %0d cycles apart from the second hand-over, twice",
-                      STEADY_CLEAR + 5000));
-
-    // the same count is kept while the flag has been steady for fewer cycles
-    clear_watch();
-    idle(STEADY_CLEAR - 1000 - 5000);
+    idle(STEADY_LONG);
     drop_flag(150.0);
     idle(5000);
-    pass = boost_rises == 1 && boost_falls == 0 && code === 5'd31 && boost === 1'b1 && osc_ok === 1'b1;
-    verdict("rearm_count_kept_below_clear", pass,
-            $sformatf("%s, locked at the third re-arm of the count", running(5'd31, 1'b1, 1'b1)),
+    pass = boost_rises == 3 && boost_falls == 2 && code === 5'd31 && boost === 1'b1 && osc_ok === 1'b1;
+    verdict("rearm_count_kept", pass,
+            $sformatf("%s, locked at the third re-arm", running(5'd31, 1'b1, 1'b1)),
             running_now(),
-            $sformatf("the third re-arm %0d cycles after the last hand-over", STEADY_CLEAR - 5000));
+            $sformatf("esr 150 ohm, trim 16, the 10 kohm crystal until the flag falls, twice, then %0d steady cycles and once more",
+                      STEADY_LONG));
 
     // a load leaves the lock through a boost, and the new code gets three tries of its own
     clear_watch();

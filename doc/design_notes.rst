@@ -458,8 +458,9 @@ pulse between two TCLK edges was missed while the flag it dropped was seen, and 
 pulses locked CODE at 31. The re-arm count was cleared only with EN, and a LOAD in the locked
 state did not reach CODE. EN low now clears a first flop at once, ahead of two plain
 synchroniser stages, so every pulse is an EN cycle (one cycle more from EN rising to BOOST).
-The count also clears after 65536 cycles of steady flag following a hand-over, and a LOAD
-clears it and leaves the lock through a boost.
+A LOAD now clears the count and leaves the lock through a boost. A count that also cleared
+after 65536 cycles of steady flag following a hand-over was tried and removed, because a code
+whose flag falls later than that after each hand-over then alternated with code 31 for ever.
 
 **The SDC found two first stages on EN.** Yosys ties enable_catch's input high through a
 conb cell named after the flop, and the SDC's search for ``enable_catch*`` matched both in the

@@ -87,21 +87,19 @@ when the flag has been high for HOLD cycles. At the third the sequence stays loc
 31 with BOOST high until EN falls and rises again, TEST rises, HOLD is set to 0, reset, or a
 LOAD. A LOAD in the locked state starts a boost with the new trimmed code, which hands over
 HOLD + 1 cycles after the edge that takes LOAD if the flag stays high. The count is cleared
-by everything that leaves the lock, by any LOAD, and once the synchronised flag has stayed
-high for 65536 consecutive TCLK cycles after a hand-over, so a disturbance long after a good
-hand-over does not count against the three re-arms. A trimmed code that never sustains
-therefore ends at code 31 after three hand-overs instead of alternating between the two
-codes, provided its flag falls within 65536 cycles of each hand-over.
+by everything that leaves the lock and by any LOAD, and by nothing else: however long the flag
+stays high between falls, the third re-arm locks. A trimmed code that never sustains therefore
+ends at code 31 after three hand-overs instead of alternating between the two codes, whatever
+TCLK's rate and however close the code comes to sustaining. A part disturbed three times
+without EN, a LOAD or reset in between also ends at code 31, which keeps the oscillator
+running at full drive.
 
-That proviso depends on TCLK. After a hand-over the envelope decays from code 31's steady
-amplitude A31 to the falling threshold Afall in at most 2 Lm ln(A31 / Afall) / (ESR - R),
-where R is the trimmed code's negative resistance at small amplitude. With the model's
-16.5 mH and, at 300 ohm, A31 = 0.326 V (printed by trimmed_code_never_sustains in the run
-under Testbench) and Afall = 0.130 V, that is 30 ohm ms divided by the shortfall ESR - R. A
-1 MHz TCLK (65.5 ms) locks every code short of the ESR by 0.5 ohm or more, and a 50 MHz TCLK
-(1.3 ms) every code short by 23 ohm or more, which near 300 ohm is about one code step. A
-code closer to sustaining than that re-arms at every fall of its flag, no more often than
-once in 65536 cycles, and is not locked.
+A count that cleared after a long steady flag was tried and left out. After a hand-over the
+envelope of a code that does not sustain decays from code 31's steady amplitude A31 to the
+falling threshold Afall in about 2 Lm ln(A31 / Afall) / (ESR - R), where R is the code's
+negative resistance at small amplitude, which grows without bound as R approaches the ESR
+(30 ohm ms divided by ESR - R at 300 ohm with the model's figures). A fixed clearing count
+would therefore let a code close enough to sustaining alternate with code 31 for ever.
 
 The choices made where the modes and EN meet are:
 
@@ -179,7 +177,6 @@ LOAD taken in the locked state to the hand-over     HOLD + 1
 OSC_OK sampled low to the re-arm                    3
 EN sampled low to BOOST falling                     2
 TEST sampled high, or HOLD at 0, to BOOST falling   1
-hand-over to the re-arm count cleared, flag high    65536
 =================================================== ======================
 
 Here n is the number of reads, 32 - c, where c is the last code read. That is the code whose
@@ -378,14 +375,10 @@ first edge after an EN pulse.
      - 16, 0, 1; four boosts, each at the pulse's edge + 3 and handed over 200 cycles
        later, no lock
      - pass
-   * - rearm_count_clears
+   * - rearm_count_kept
      - 150 ohm, TRIM 16; two flag drops, 70,536 cycles of steady flag after the second
-       hand-over, then two more drops
-     - 16, 0, 1; four re-arms and four hand-overs, no lock
-     - pass
-   * - rearm_count_kept_below_clear
-     - a fifth drop 60,536 cycles after the last hand-over
-     - 31, 1, 1; locked at the third re-arm of the count
+       hand-over, then a third drop
+     - 31, 1, 1; locked at the third re-arm
      - pass
    * - load_after_lock
      - LOAD with TRIM 9 in the locked state, then three flag drops
@@ -429,11 +422,10 @@ the envelope settles there (0.147 V after 30 ms), under the rising threshold, wi
 low. With the
 boost, restart_with_boost raises OSC_OK at code 31 and keeps it high at code 2.
 
-The same bench run on the RTL before the EN pulse catcher, the count's clearing and the
-refused START (``python3 benches/logic.py --rtl`` on that version) failed 10 cases. Three
+The same bench run on the RTL before the EN pulse catcher, the LOAD that leaves the lock and
+the refused START (``python3 benches/logic.py --rtl`` on that version) failed 10 cases. Three
 were the one cycle less from EN to BOOST. en_pulses_shorter_than_tclk locked at code 31
-after its third pulse, rearm_count_clears locked at its third drop,
-rearm_count_kept_below_clear found the boost already locked, load_after_lock stayed at code
+after its third pulse, load_after_lock stayed at code
 31 after the LOAD, en_low_mid_search left DONE and FAIL low, and the two START cases left
 the earlier search's DONE = 1, FAIL = 0.
 
@@ -454,6 +446,6 @@ run through benches/logic.py, it failed esr300_margin31_saturates alone, where C
 instead of 31 (failures = 1). The planted fault trim_rearm_unbounded clears the re-arm count
 at every hand-over, so the boost never locks. It failed four cases (failures = 4):
 trimmed_code_never_sustains and en_rises_after_lock, where BOOST rose and fell 62 times by the
-end of each case instead of locking after three hand-overs, rearm_count_kept_below_clear,
-which handed over instead of locking, and load_after_lock, which was not locked when its LOAD
+end of each case instead of locking after three hand-overs, rearm_count_kept, which handed
+over instead of locking, and load_after_lock, which was not locked when its LOAD
 came and handed over after each of its three drops.

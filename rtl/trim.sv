@@ -177,8 +177,8 @@ module trim (
   end
 
   // start-up boost, functional mode only: code 31 from en rising until the flag has been
-  // high for HOLD cycles, re-armed when the flag falls after a hand-over. held counts the
-  // flag's steady cycles after the hand-over too, and 65536 of them clear the re-arm count
+  // high for HOLD cycles, re-armed when the flag falls after a hand-over. the re-arm count
+  // clears only with en, test, a load or reset, so the loop always ends
   always_ff @(posedge TCLK or negedge RST_N) begin
     if (!RST_N) begin
       BOOST        <= 1'b0;
@@ -229,8 +229,7 @@ module trim (
         rearms <= rearms + 2'd1;
         if (rearms == LAST_REARM - 2'd1) locked <= 1'b1;
       end else begin
-        held <= flag_sync ? held_next : '0;
-        if (flag_sync && held == 16'hffff) rearms <= '0;
+        held <= '0;
       end
 
       // a new trimmed code gets its own three tries
