@@ -411,7 +411,7 @@ first edge after an EN pulse.
      - 12, 1, 0, 105,042
      - pass
 
-The bench printed failures = 0 with 40 cases, and no case is listed as a miss. With the
+The bench printed failures = 0 with 39 cases, and no case is listed as a miss. With the
 committed parameters no code raises the flag with the 600 ohm crystal, so the 600 ohm search
 after the code 0 hold shows the same FAIL as from rest, and the 300 ohm search after the same
 hold is the case that shows the envelope's floor letting a search find its code.
