@@ -220,6 +220,16 @@ gate on VSS, so the node had only the resistor's own capacitance and the clear c
 tt, schematic). With the gate on the delayed node the pulse ends on time (48.9%), and the
 shortest pulse is 47.2% at tt.
 
+**The clock's first pulse after a restart read about 1% of a period.** With CLK started by the
+flag, the power-down bench read pulses of 0.9 to 1.8% as CLK restarted at tt and ff_cold, each
+at an edge of n3. The squarer alone, driven at 0.6 V with OSC_OK stepped at 13 phases, showed
+them with gear at 1 ns steps at ff_cold and never at 0.02 ns steps or with gear at 1 ns and
+reltol=1e-4: the enable latch, which holds its state with nothing moving, was carried to its
+other state between two long steps. The bench now runs gear with reltol=1e-4. Two changes made
+while this was unexplained were kept for their own reasons: the clear resets the two latches
+rather than the output gate, and it lets go as soon as the enable rises, so it never holds
+the master against a new enable.
+
 Layout
 ------
 
