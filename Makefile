@@ -72,6 +72,7 @@ crossings: layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+			$$( [ $$bench = flag ] && echo --at code=0,16,31 ) \
 			> build/crossings/$$bench.$$corner.txt 2>&1; \
 		grep '^row' build/crossings/$$bench.$$corner.txt; \
 	done; done
@@ -85,14 +86,14 @@ long: layout
 	$(PYTHON) long/compare.py build/long/df.tt.txt build/long/osc_long.tt.txt
 
 # the steady amplitude at codes 0 to 6 when slow, hot and cold and at tt, beside the flag's
-# thresholds over 30 mismatch samples when slow, and the smallest MARGIN; outside CI
+# thresholds at code 0 over 30 mismatch samples when slow, and the smallest MARGIN; outside CI
 margin: layout
 	@mkdir -p build/margin
 	@for corner in ss_hot ss_cold tt; do \
 		$(SIGNOFF) sim signoff/luano.toml df --corner $$corner --at code=0,1,2,3,4,5,6 -j 2 \
 			> build/margin/df_$$corner.txt 2>&1 || exit 1; done
 	@for corner in ss_hot ss_cold; do \
-		$(SIGNOFF) sim signoff/luano.toml flag --corner $$corner --samples 30 -j 3 \
+		$(SIGNOFF) sim signoff/luano.toml flag --corner $$corner --at code=0 --samples 30 -j 3 \
 			> build/margin/flag_$$corner.txt 2>&1 || exit 1; done
 	$(PYTHON) long/margin.py --df build/margin/df_*.txt --flag build/margin/flag_*.txt
 

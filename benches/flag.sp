@@ -1,4 +1,4 @@
-flag threshold: xi amplitude held at 100 mv and 200 mv and ramped between them, codes 0, 16 and 31
+flag threshold: xi amplitude held at 100 mv and 200 mv and ramped between them, one code a run
 .include top/luano_core.spice
 
 vdd vdd 0 {vdd}
@@ -6,12 +6,14 @@ vrefsupply refsupply 0 {vdd}
 iref refsupply iref 10u
 rref refsupply iref 100meg
 
-* code pins through 1k
-vc0 c0 0 0
-vc1 c1 0 0
-vc2 c2 0 0
-vc3 c3 0 0
-vc4 c4 0 0
+* code pins through 1k, code 16 unless --at code=N; the rows run codes 0, 16 and 31, each in
+* a run of its own
+.param code=16
+vc0 c0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vc1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vc2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vc3 c3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vc4 c4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 rc0 c0 code0 1k
 rc1 c1 code1 1k
 rc2 c2 code2 1k
@@ -76,19 +78,11 @@ set rose_all = 1
 set fell_all = 1
 set dc_worst = 0
 
-* reset undoes alter, so it comes before the code is set
-foreach code 0 16 31
-  reset
-  let x0 = vddv*(floor($code/1) - 2*floor($code/2))
-  let x1 = vddv*(floor($code/2) - 2*floor($code/4))
-  let x2 = vddv*(floor($code/4) - 2*floor($code/8))
-  let x3 = vddv*(floor($code/8) - 2*floor($code/16))
-  let x4 = vddv*(floor($code/16) - 2*floor($code/32))
-  alter vc0 dc = $&x0
-  alter vc1 dc = $&x1
-  alter vc2 dc = $&x2
-  alter vc3 dc = $&x3
-  alter vc4 dc = $&x4
+* the run's code, read back from the code pins' sources for the figures' names
+let code_run = floor((@vc0[dc] + 2*@vc1[dc] + 4*@vc2[dc] + 8*@vc3[dc] + 16*@vc4[dc])/vddv + 0.5)
+set code_run = $&code_run
+
+foreach code $code_run
   if $temp < 0
     if vddv > 1.9
       alter @vedges[pulse] = [ 0 1 2n 0.5n 0.5n 0.5n 31.25n ]

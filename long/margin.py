@@ -43,7 +43,7 @@ def amplitudes(df_runs):
         code = dict(keys).get("code")
         if code is None:
             continue
-        table.setdefault(corner, {})[int(code)] = figures.get("amplitude_v", 0.0)
+        table.setdefault(corner, {})[int(float(code))] = figures.get("amplitude_v", 0.0)
     return table
 
 

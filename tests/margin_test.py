@@ -14,7 +14,8 @@ def df_lines(order):
     lines = []
     for corner in order:
         for code, amplitude in enumerate(AMPLITUDES[corner]):
-            lines.append(f"df {corner} code={code}: segments_run=12, amplitude_v={amplitude}, duty_pct=50.1")
+            # signoff prints an --at value as a float
+            lines.append(f"df {corner} code={code}.0: segments_run=12, amplitude_v={amplitude}, duty_pct=50.1")
     return "\n".join(lines) + "\n"
 
 

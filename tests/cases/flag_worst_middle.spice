@@ -1,9 +1,0 @@
-* bench: flag
-* expect: flag_rise_mv 180.5 1
-* expect: flag_fall_mv 110.6 1
-* expect: flag_rise_mv_code0 150.5 1
-* expect: flag_fall_mv_code16 140.6 1
-* the highest rise is at code 16 between two lower ones, and the lowest fall comes last, at
-* code 31
-.param rise0=0.15 fall0=0.13 rise16=0.18 fall16=0.14 rise31=0.16 fall31=0.11 rfeed=10meg
-.include stand_in/flag_core.spice

@@ -51,7 +51,7 @@ print every figure.
 | startup_worst_first, startup_worst_last | the longest settling over codes 0, 16 and 31 and the reference ramping with the supply, whether the slowest case runs first or last |
 | startup_second_state | a node that ends away from its operating point in one case voids the figure |
 | flag_known | rising and falling thresholds of a Schmitt trigger on an ideal peak detector |
-| flag_worst_middle, flag_worst_first | the highest rise and the lowest fall over codes 0, 16 and 31, wherever they come |
+| flag_code0, flag_code31 | a code set as by `--at code=N` reaches the code pins and names the figures, and no other code runs |
 | flag_stuck_high, flag_stuck_low | a flag that never falls or never rises voids both thresholds |
 | flag_open_rf | an open feedback resistor voids every operating point, so no transient runs and no threshold is printed |
 
@@ -129,4 +129,11 @@ cases/misses.txt under its name.
 | model_bench_without_environment | the bench stops without its netlist and prints no figure |
 | model_record_unseen_run | the unseen-crystal record of a good run, of a failed one and of one without its figure; numbers with ngspice scale suffixes |
 | model_power_down | with en low the envelope decays as exp(-ESR t/(2 Lm)) within 0.1% over 500 steps, OSC_OK falls at once, the amplitude carries on when en rises, and it stops at the floor after 50 ms |
+| model_rail_known | with the known device's xo swinging below 0.1 V, the model's steady amplitude, -R 3% either side of it and xo's lowest point against a direct solution of the same drain model |
+| model_startup_time | start-up to 1 mV against 2 Lm ln(A/1 uV)/(R - ESR), start-up to 0.2 V at code 3 longer than that at small-signal -R, the estimate against the envelope's own 0.1 us steps, and no time for a threshold above the steady amplitude |
+| model_fit_known_drain | the drain fit recovers a known device from its triode grid and its gm run |
+| model_deck_triode | the triode deck on the stand-in: Rf's own current is left out (a 2 kohm Rf reads as 500 kohm), and the current at 1 V rises with the gate |
+| model_bench_amplitude_figure | df's amplitude is read from its log, and a log with no, a garbled, a nan or an unfound amplitude is refused; the amplitude error against df in percent |
+| model_bench_report_figures | the model's report per code: its start-up time, none for a code that never reaches the threshold, and a report of another code, a negative time, no amplitude or a model stop refused |
+| model_bench_growth_figure | -R from a growth run (5 mV growing by exp(0.144) over 10 us is 535.2 ohm), and a dead operating point, a missing amplitude, swapped times or a zero amplitude refused |
 
