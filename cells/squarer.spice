@@ -66,6 +66,9 @@ xmf_p master_fb master_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.
 xmf_n master_fb master_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 xmk_tn master_fb clock master VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmk_tp master_fb clock_b master VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* stored nodes get capacitance against the gates' charge as n3 switches. without it, a transient
+* of 1 ns steps at ff, -40 C flipped the master as n3 rose, and CLK lost a pulse
+xcap_master master VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, several times the node's own
 
 * slave
 xsl_tn master_b clock slave VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -76,6 +79,7 @@ xh_p hold enabled VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 a
 xh_n hold enabled VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsk_tn hold clock_b slave VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper while n3 is low
 xsk_tp hold clock slave VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcap_slave slave VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ same as the master's
 
 * clear, once the clock enable has been low for about 0.25 us
 * with no oscillation n3 may never rise, and the flip-flop would keep the chain running; the
