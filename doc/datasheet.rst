@@ -10,12 +10,14 @@ built in its complementary form on low-threshold PMOS), which holds its gain wit
 0.35 V of headroom at the output. A 5-bit NMOS current DAC sets the mirror's input to 20 uA
 plus code times 200/31 uA from a 10 uA reference current, so the tester can trade crystal
 margin against current. A peak detector and a comparator with hysteresis raise OSC_OK above
-about 150 mV of XI amplitude, and a replica-biased inverter chain squares XI into CLK. A small
-synthesised block (trim) holds the drive code and runs the tester's drive-margin search.
+about 150 mV of XI amplitude, and a replica-biased inverter chain squares XI into CLK. EN
+powers the core down, and CLK starts and stops only on whole pulses. A small synthesised
+block (trim) holds the drive code, boosts it to full scale while the oscillator starts, and
+runs the tester's drive-margin search.
 
 With the crystal of the specification (60 ohm ESR, 3 pF C0, 12 pF at each pin, pins included),
-the core presents 484 ohm or more of negative resistance at code 16 at every corner, and the
-oscillation settles at 0.627 to 0.656 V of XI amplitude with at most 43.3 uW of crystal drive.
+the core presents {NEGRES} ohm or more of negative resistance at code 16 at every corner, and
+the oscillation settles at {AMP} V of XI amplitude with at most {DRIVE} uW of crystal drive.
 
 Pins
 ----
@@ -25,21 +27,57 @@ Pin             Direction Function
 =============== ========= ================================================================
 VDD, VSS        supply    1.6 to 1.98 V
 XI, XO          analog    crystal, with a load capacitor from each pin to VSS
-IREF            input     10 uA reference current, sunk by the IP
-CLK             output    squared clock, up to 50 fF
-OSC_OK          output    high while the XI amplitude is above the detector's threshold
-TCLK            input     logic clock of trim (from the tester, 20 ns in the timing flow)
-RST_N           input     asynchronous reset of trim, active low (CODE = 16)
+IREF            input     10 uA reference current, sunk by the IP from its own source
+EN              input     enable, active high, VDD domain; low powers the core down, holds
+                          CLK and OSC_OK low and sinks IREF's current at a few mV
+CLK             output    squared clock, up to 50 fF; runs while EN and OSC_OK are high,
+                          and starts and stops on whole pulses
+OSC_OK          output    high while the XI amplitude is above the detector's threshold;
+                          held low while EN is low and for about 7 us after the bias is up
+TCLK            input     logic clock of trim (from the tester or the microcontroller, 20 ns
+                          in the timing flow); it must run for the boost to hand over
+RST_N           input     asynchronous reset of trim, active low (trimmed code 16, BOOST low)
 TEST            input     test mode
-START           input     a rising edge starts the search while TEST is high
+START           input     a rising edge starts the search while TEST is high; with EN low
+                          the search ends at once with DONE and FAIL high
 SETTLE[15:0]    input     settle count of the search, in TCLK cycles
 MARGIN[4:0]     input     codes added to the lowest code found
 TRIM[4:0]       input     functional-mode code
-LOAD            input     copies TRIM into CODE while TEST is low and no search runs
-CODE[4:0]       output    drive code of the DAC, readable by the tester
-DONE            output    the search has ended
-FAIL            output    the flag was low at code 31
+LOAD            input     copies TRIM into the trimmed code while TEST is low and no search
+                          runs; releases a boost locked at code 31
+HOLD[15:0]      input     TCLK cycles that OSC_OK must stay high before CODE goes from 31 to
+                          the trimmed code; 0 turns the boost off
+CODE[4:0]       output    drive code of the DAC: 31 while BOOST is high, otherwise the
+                          trimmed code; readable by the tester
+DONE            output    the search has ended, also when START was refused or EN stopped it
+FAIL            output    the flag was low at code 31, or EN was low at START or fell during
+                          the search
+BOOST           output    high while the start-up boost holds CODE at 31
 =============== ========= ================================================================
+
+EN is synchronised to TCLK inside trim and is used directly by the analog cells. The core and
+trim take the same EN.
+
+Ports joined in the core
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn cells bring out some nets as separate ports, which the core (top/luano_core.spice)
+joins, so that a bench can open a loop there or probe it. An integrator who places the cells
+alone must join them the same way.
+
+=============== ============================ ================================================
+Cell            Ports joined                 Net
+=============== ============================ ================================================
+dac             IREF and RGATE               the reference's input and the fingers' gate
+                                             line, the reference loop's break pair
+lvmirror        LGA and LGB                  the gate line (input loop)
+lvmirror        LVA and LVB                  the level shifters' gate (bias loop)
+lvmirror        LCA and LCB                  the cascode's gate (cascode-gate loop)
+dac, lvmirror,  VBN                          the bias line from the DAC's 3.1/4 um diode
+peakdet,
+comparator
+every cell      EN                           the enable pin
+=============== ============================ ================================================
 
 Operating conditions
 --------------------

@@ -361,9 +361,9 @@ IREF at 6 mV, from which the core starts up during the run. The df and flag benc
 source stepping (gminsteps=0), which reaches the powered-up state at all four corners. The flag
 stand-in's hold node has 1 Gohm to VSS so that source stepping solves it too.
 
-**The osc bench lost a clock pulse at ff_cold.** In the CI run of the enable's first cut, the
-osc bench at ff_cold read 31 clock periods over 2.0015 us, 15.49 MHz, and voided its growth
-figure. Probed in the same deck, the squarer's master latch went from high to low within one
+**The osc bench lost a clock pulse at ff_cold.** In a whole run of signoff/luano.toml with the
+enable in place, the osc bench at ff_cold read 31 clock periods over 2.0015 us (15.49 MHz) and
+voided its growth figure. Probed in the same deck, the squarer's master latch went from high to low within one
 1 ns step as n3 rose, with its transmission gates switching in the same step, and the slave
 then held CLK off for one cycle. Nothing else moved: XI, OSC_OK and the enable were steady.
 A latch node with only its gates' capacitance is held by its neighbours' coupling within such
