@@ -363,14 +363,14 @@ stand-in's hold node has 1 Gohm to VSS so that source stepping solves it too.
 
 **The osc bench lost a clock pulse at ff_cold.** In a whole run of signoff/luano.toml with the
 enable in place, the osc bench at ff_cold read 31 clock periods over 2.0015 us (15.49 MHz) and
-voided its growth figure. Probed in the same deck, the squarer's master latch went from high to low within one
-1 ns step as n3 rose, with its transmission gates switching in the same step, and the slave
-then held CLK off for one cycle. Nothing else moved: XI, OSC_OK and the enable were steady.
-A latch node with only its gates' capacitance is held by its neighbours' coupling within such
-a step, so each of the two latch nodes now has 20 fF of MIM to VSS. The same deck then read
-32 periods over 1.9385 us and 6.74% growth, and the power-down bench at ff_cold still stops
-the clock within 0.80 cycles with no pulse under 49.8% (``signoff sim`` at ff_cold, one run
-each).
+voided its growth figure. Probed in the same deck, the squarer's master latch went from high to
+low within one 1 ns step as n3 rose, with its transmission gates switching in the same step,
+and the slave then held CLK off for one cycle. Nothing else moved: XI, OSC_OK and the enable
+were steady. A latch node with only its gates' capacitance is held by its neighbours' coupling
+within such a step, so each of the two latch nodes now has 20 fF of MIM to VSS. The same deck
+then read 32 periods over 1.9385 us and 6.74% growth, and the power-down bench at ff_cold still
+stops the clock within 0.80 cycles with no pulse under 49.8% (``signoff sim`` at ff_cold, one
+run each).
 
 **The flag bench spent ten minutes at ff_cold.** The squarer's output stages use 0.15 um
 nfets. At ff and -40 C, Newton fails a few times per clock edge, each time after a long step
