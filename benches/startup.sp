@@ -59,6 +59,7 @@ cok osc_ok 0 10f
 
 .save v(xcore.gate_line) v(xcore.cascode_bias) v(xcore.cascode_gate) v(xcore.vbn) v(xcore.iin)
 .save v(xi) v(xo) v(xcore.peak) v(xcore.ref) v(xcore.xdac.vcas) v(xcore.xsquare.bias) v(osc_ok) v(clk)
+.save v(xcore.xsquare.n1)
 
 * gear integration, because the trapezoidal rule stalls on the floating dac switch nodes
 .option method=gear reltol=1e-4
@@ -141,6 +142,19 @@ foreach index 0 1 2 3 4
   alter venlate dc = 1
   op
   set point = $curplot
+
+  * the squarer's first stage and its replica are one inverter with one input at dc, so n1
+  * equals bias. gmin stepping once returned n1 at vdd and bias 35 mv off (ss_hot, code 16),
+  * a point the transient never reached, so such a point is found again by source stepping
+  let mismatch = abs({$point}.v(xcore.xsquare.n1) - {$point}.v(xcore.xsquare.bias))
+  if mismatch > 0.02
+    echo "$case: operating point by gmin stepping has n1 $&mismatch v off bias, found again by source stepping"
+    destroy $point
+    option gminsteps=0
+    op
+    set point = $curplot
+    option gminsteps=10
+  end
 
   * settling time after the ramps: the last time a node is more than 1% off its
   * operating point

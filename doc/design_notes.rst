@@ -372,6 +372,15 @@ then read 32 periods over 1.9385 us and 6.74% growth, and the power-down bench a
 stops the clock within 0.80 cycles with no pulse under 49.8% (``signoff sim`` at ff_cold, one
 run each).
 
+**The start-up bench compared against a false operating point.** After the squarer's nfets went
+to 0.18 um, the start-up bench at ss_hot voided its figure at code 16: the squarer's bias node
+ended the 100 us run at its replica's trip point, 35 mV away from the operating point it was
+compared with. That operating point, found by gmin stepping, had the first stage's output n1 at
+VDD and its replica's bias at 0.699 V, although the two are one inverter with one input at DC.
+Source stepping gives 0.7346 V for both, as gmin stepping does at codes 0 and 31. The bench now
+checks that n1 is within 20 mV of bias and otherwise finds the point again by source stepping,
+and the figure stands at 16.96 us (``signoff sim`` at ss_hot).
+
 **The flag bench spent ten minutes at ff_cold.** The squarer's output stages use 0.15 um
 nfets. At ff and -40 C, Newton fails a few times per clock edge, each time after a long step
 has carried the squarer into its switching, and ngspice runs every failed solve to its floor

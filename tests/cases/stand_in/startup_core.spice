@@ -31,4 +31,5 @@ xv VDD vcas fast
 .ends
 .subckt squarer VDD
 xv VDD bias fast
+xn VDD n1 fast
 .ends
