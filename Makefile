@@ -90,10 +90,10 @@ long: layout
 margin: layout
 	@mkdir -p build/margin
 	@for corner in ss_hot ss_cold tt; do \
-		$(SIGNOFF) sim signoff/luano.toml df --corner $$corner --at code=0,1,2,3,4,5,6 -j 2 \
+		$(SIGNOFF) sim signoff/luano.toml df --corner $$corner --at code=0,1,2,3,4,5,6 -j 4 \
 			> build/margin/df_$$corner.txt 2>&1 || exit 1; done
 	@for corner in ss_hot ss_cold; do \
-		$(SIGNOFF) sim signoff/luano.toml flag --corner $$corner --at code=0 --samples 30 -j 3 \
+		$(SIGNOFF) sim signoff/luano.toml flag --corner $$corner --at code=0 --samples 30 -j 4 \
 			> build/margin/flag_$$corner.txt 2>&1 || exit 1; done
 	$(PYTHON) long/margin.py --df build/margin/df_*.txt --flag build/margin/flag_*.txt
 

@@ -105,24 +105,25 @@ these refusals are tested by tests/flow_figures_test.py.
 Results
 -------
 
-The figures below are from ``signoff sim signoff/luano.toml flow --corner tt`` on the RTL with
-the start-up boost, the EN pulse catcher, the re-arm count's clearing and the refused START,
-on the machine's 8 cores with NUM_CORES = 4 and other simulations running.
+The figures below are from the flow bench of a whole ``signoff run signoff/luano.toml`` at
+commit 168a59f (the RTL with the start-up boost, the EN pulse catcher, the re-arm count's
+clearing and the refused START), on the machine's 8 cores with NUM_CORES = 4 and the other
+benches of the run beside it.
 
 ================================= ==================================
 Figure                            Value
 ================================= ==================================
-setup slack, slow                 3.549 ns
-hold slack, slow                  0.665 ns
-setup slack, fast                 9.039 ns
-hold slack, fast                  0.024 ns
+setup slack, slow                 3.988 ns
+hold slack, slow                  0.678 ns
+setup slack, fast                 9.328 ns
+hold slack, fast                  0.028 ns
 router DRC violations             0
 antenna violations                0
 slew, capacitance, fanout         0
-cells (taps included, fill not)   668, of which 94 hold buffers and 63 registers
-cell area                         5663 um2, 72.5% of the core
-wall time                         172 s
-CPU time                          309 s
+cells (taps included, fill not)   649, of which 83 hold buffers and 63 registers
+cell area                         5602 um2, 71.7% of the core
+wall time                         118 s
+CPU time                          181 s
 ================================= ==================================
 
 The worst setup path runs from HOLD through the comparison with the hold count into that
