@@ -236,3 +236,113 @@ signoff holds to the schematic and to Magic's capacitance. The mirror and DAC co
 simulate Magic's netlists as they are. At tt the merged netlists give the same figures to
 four digits as the full ones (mirror gain error 0.1434% both, with the DAC's schematic, and
 DAC step 6.4358 uA both).
+
+Amplifier
+---------
+
+The Pierce amplifier (amp) is drawn by layout/amp.tcl from the kit's Magic device generators,
+and ``make layout`` writes build/layout/amp.gds. The cell is 68.4 um wide and 9.7 um tall
+(663 um²). The Pierce transistor sits at the left end in its own P-tap guard ring, and the
+feedback resistor fills the rest of the cell as a meander of ten rows.
+
+.. image:: layout_amp.png
+   :width: 60%
+
+The picture is drawn from the built GDS by layout/png.py (``make png``).
+
+The transistor's gates are joined by a metal 1 bar below the fingers, which runs on to the
+right as the XI wire. Its drain columns rise in metal 1 over the top of the guard ring to a bar
+that carries XO to the right. XI and XO therefore leave the device on opposite sides, 7.5 um
+apart, and run side by side only across the 0.9 um gap between the two guard rings. The source
+columns are joined by a metal 2 strap across the middle of the fingers, which ends on the VSS
+spine over the ring's left side. The resistor's segments lie as rows, joined in series at
+alternate ends by metal 1, so the free ends of the first and last rows are both on the left,
+level with the gate bar and the drain bar. LVS merges the ten segments into one resistor.
+
+=========== ===========================================================================
+Device      Arrangement
+=========== ===========================================================================
+xm1         one row of 12 fingers of 5/0.5 um, sources on the seven even columns (both
+            ends included), drains on the six odd columns, gate contacts below; P-tap
+            ring with metal 1 on its left side only
+xrf         10 rows of 50/0.35 um at a pitch of 0.83 um, the first (XI) level with the
+            gate bar and the last (XO) level with the drain bar; its own P-tap ring with
+            metal 1 on both long sides
+=========== ===========================================================================
+
+Both rings are tied to VSS, the transistor's through the spine and the resistor's through a
+metal 1 rail that runs under both rings from the spine. XI crosses the transistor ring's right
+side, and XI and XO cross the resistor ring's left side, where neither ring has metal 1.
+
+Straps
+~~~~~~
+
+The straps are sized for 0.25 mA. The amplifier carries the mirror's output, at most the DAC's
+full scale at code 31 (220 uA, within 1% by the DAC's row) through the mirror (within 1% by its
+row), which is 224 uA at most. Each finger carries a twelfth of it, so an inner source or drain
+column carries a sixth. The limits are the DC averages at Tj = 90 C of the kit's technology LEF
+(sky130_fd_sc_hd.tlef in the sky130hd platform of the flow), and every strap and via stack
+stays at least a factor of four below them.
+
+========================= ======= ==================== ========= ================ =============
+Strap or via stack        Layer   Size                 Current   Density          Limit
+========================= ======= ==================== ========= ================ =============
+drain columns and risers  metal 1 0.23 um wide         0.042 mA  0.18 mA/um       2.8 mA/um
+XO bar                    metal 1 0.4 um wide          0.25 mA   0.63 mA/um       2.8 mA/um
+source columns            metal 1 0.23 um wide         0.042 mA  0.18 mA/um       2.8 mA/um
+column contacts           mcon    14 cuts per column   0.042 mA  0.003 mA a cut   0.36 mA a cut
+source column vias        via 1   1 cut per column     0.042 mA  0.042 mA a cut   0.29 mA a cut
+source strap              metal 2 0.5 um wide          0.25 mA   0.50 mA/um       2.8 mA/um
+strap to spine            via 1   6 cuts               0.25 mA   0.042 mA a cut   0.29 mA a cut
+VSS spine                 metal 1 1.3 um wide          0.25 mA   0.19 mA/um       2.8 mA/um
+========================= ======= ==================== ========= ================ =============
+
+XI carries no DC current, and the rail only ties the rings.
+
+Ports
+~~~~~
+
+=========== ======= ===========================================================
+Port        Layer   Place
+=========== ======= ===========================================================
+XI          metal 1 gate bar, in the gap between the two rings
+XO          metal 1 drain bar, above XI in the same gap
+VSS         metal 1 spine on the left side, at the rail
+=========== ======= ===========================================================
+
+Capacitance at the pins
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The wiring capacitance extracted by ``make layout`` (build/extracted/amp.spice) is 2.45 fF
+between XI and XO, 6.20 fF from XI to VSS and 8.17 fF from XO to VSS. Each joint of the
+resistor adds 0.39 to 0.68 fF to VSS and 0.30 fF to the next joint, and XI and XO each see
+0.30 to 0.32 fF to the joint beside them. The device's own capacitance is far larger. The amp
+bench at tt gives an effective XI-XO capacitance (the imaginary part of the short-circuit
+transfer admittance over ω) of 61.5 fF on the schematic and 60.4 fF on the extracted netlist,
+whose resistor spreads its capacitance over ten segments, and an input capacitance with XO at
+AC ground of 186.3 and 193.7 fF. The 2.45 fF between XI and XO is under 0.1% of the 3 pF C0 of
+the negres bench's crystal.
+
+Results
+~~~~~~~
+
+The amp bench feeds 123 uA from an ideal current source into XO and biases XI through Rf alone.
+It drives XI through 1 uF and holds XO at AC ground through 1 uF, and gm is the real part of
+the short's current over v(XI) at 16 MHz. The figure is void unless the drain sits between
+0.2 V and VDD - 0.2 V with XI within 5 mV of it. The amp configuration simulates the merged
+netlist (build/extracted/amp_merged.spice), named through its ``merged`` var, which ``make
+layout`` empties while it extracts the netlist that is merged. The figures below are from
+``signoff run signoff/amp.toml``.
+
+================================== ===========================================================
+Check                              Result
+================================== ===========================================================
+DRC (KLayout deck, Magic full)     no violation
+LVS                                2 devices and 3 ports match
+extracted netlist                  12 fingers (one device when merged), 10 resistor segments,
+                                   21 capacitors (23.7 fF of wiring)
+drain voltage at 123 uA            0.688 V (tt), 0.677 (ss_hot), 0.744 (ss_cold), 0.710
+                                   (ff_cold), XI within 1 nV of it
+gm at 16 MHz, extracted            2.025 mS (tt), 1.798 (ss_hot), 2.324 (ss_cold), 2.359
+                                   (ff_cold), against at least 1.3 mS
+================================== ===========================================================
