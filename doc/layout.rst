@@ -252,8 +252,8 @@ The picture is drawn from the built GDS by layout/png.py (``make png``).
 
 The transistor's gates are joined by a metal 1 bar below the fingers, which runs on to the
 right as the XI wire. Its drain columns rise in metal 1 over the top of the guard ring to a bar
-that carries XO to the right. XI and XO therefore leave the device on opposite sides, 7.5 um
-apart, and run side by side only across the 0.9 um gap between the two guard rings. The source
+that carries XO to the right. XI and XO therefore leave the device on opposite sides and cross
+the 0.9 um gap between the two guard rings 7.5 um apart. The source
 columns are joined by a metal 2 strap across the middle of the fingers, which ends on the VSS
 spine over the ring's left side. The resistor's segments lie as rows, joined in series at
 alternate ends by metal 1, so the free ends of the first and last rows are both on the left,
@@ -271,7 +271,7 @@ xrf         10 rows of 50/0.35 um at a pitch of 0.83 um, the first (XI) level wi
 =========== ===========================================================================
 
 Both rings are tied to VSS, the transistor's through the spine and the resistor's through a
-metal 1 rail that runs under both rings from the spine. XI crosses the transistor ring's right
+metal 1 rail that runs from the spine along the bottom of the cell. XI crosses the transistor ring's right
 side, and XI and XO cross the resistor ring's left side, where neither ring has metal 1.
 
 Straps
@@ -316,11 +316,12 @@ Capacitance at the pins
 The wiring capacitance extracted by ``make layout`` (build/extracted/amp.spice) is 2.45 fF
 between XI and XO, 6.20 fF from XI to VSS and 8.17 fF from XO to VSS. Each joint of the
 resistor adds 0.39 to 0.68 fF to VSS and 0.30 fF to the next joint, and XI and XO each see
-0.30 to 0.32 fF to the joint beside them. The device's own capacitance is far larger. The amp
-bench at tt gives an effective XI-XO capacitance (the imaginary part of the short-circuit
-transfer admittance over ω) of 61.5 fF on the schematic and 60.4 fF on the extracted netlist,
-whose resistor spreads its capacitance over ten segments, and an input capacitance with XO at
-AC ground of 186.3 and 193.7 fF. The 2.45 fF between XI and XO is under 0.1% of the 3 pF C0 of
+0.30 to 0.32 fF to the joint beside them. The device's own capacitance is far larger. At tt
+the amp bench gives an effective XI-XO capacitance (the imaginary part of the short-circuit
+transfer admittance over ω) of 61.5 fF on the schematic (``signoff sim signoff/amp.toml amp
+--corner tt --schematic``) and 60.4 fF on the extracted netlist (the signoff run below), whose
+resistor spreads its capacitance over ten segments. Its input capacitance with XO at AC ground
+is 186.3 and 193.7 fF. The 2.45 fF between XI and XO is under 0.1% of the 3 pF C0 of
 the negres bench's crystal.
 
 Results
