@@ -48,9 +48,9 @@ proc place {cell x y {orient ""}} {
 set nf 12
 lassign [device sky130_fd_pr__nfet_01v8 {ndiff polycont psubdiffcont} \
     w 5 l 0.5 nf $nf topc 0 botc 1 guard 1 viagl 100] fet fet_extent
-lassign [dict get $fet_extent ndiff] diff_left diff_bottom diff_right diff_top
+lassign [dict get $fet_extent ndiff] diff_left - diff_right diff_top
 lassign [dict get $fet_extent polycont] - gate_bottom - gate_top
-lassign [dict get $fet_extent psubdiffcont] ring_left ring_bottom ring_right ring_top
+lassign [dict get $fet_extent psubdiffcont] ring_left - ring_right ring_top
 set pitch [expr {($diff_right - $diff_left - 0.29) / $nf}]
 proc column {j} {
     global diff_left pitch
@@ -65,13 +65,13 @@ lassign [device sky130_fd_pr__res_high_po_0p35 {xpolycontact ppolyres psubdiffco
     l 50 nx $segments guard 1 viagl 100 viagr 100] res res_extent
 lassign [dict get $res_extent xpolycontact] head_x0 - head_x1 head_end
 set body_end [lindex [dict get $res_extent ppolyres] 3]
-lassign [dict get $res_extent psubdiffcont] res_ring_x0 - res_ring_x1 res_ring_y1
+lassign [dict get $res_extent psubdiffcont] - - - res_ring_end
 set row_pitch [expr {($head_x1 - $head_x0 - 0.35) / ($segments - 1)}]
 
 # first row level with the gate bar (XI), last row level with the drain bar (XO)
 set gate_y [expr {($gate_bottom + $gate_top) / 2}]
 set rows_y [expr {$gate_y + ($segments - 1) * $row_pitch / 2}]
-set rows_x [expr {$ring_right + 0.9 + $res_ring_y1}]
+set rows_x [expr {$ring_right + 0.9 + $res_ring_end}]
 place $res $rows_x $rows_y 90
 for {set k 0} {$k < $segments} {incr k} {set row_y($k) [expr {$gate_y + $k * $row_pitch}]}
 set drain_y $row_y([expr {$segments - 1}])
@@ -99,14 +99,14 @@ for {set j 1} {$j < $nf} {incr j 2} {
 }
 rect metal1 [expr {[column 1] - 0.115}] [expr {$drain_y - 0.2}] $xi_end [expr {$drain_y + 0.2}]
 
-# VSS: source strap in metal2 to a spine over the ring's metal side, and a rail under
-# both rings to the resistor ring's lower side
+# VSS: source strap in metal2 to a spine over the ring's metal side, and a rail along the
+# bottom that meets the resistor ring's lower side
 set spine_left [expr {$ring_left - 1.1}]
 set spine_right [expr {$ring_left + 0.2}]
 set rail_bottom [expr {$row_y(0) - 1.28}]
 set rail_top [expr {$row_y(0) - 0.68}]
 rect metal1 $spine_left $rail_bottom $spine_right [expr {$ring_top - 0.11}]
-rect metal1 $spine_left $rail_bottom [expr {$rows_x + $res_ring_y1}] $rail_top
+rect metal1 $spine_left $rail_bottom [expr {$rows_x + $res_ring_end}] $rail_top
 set source_y 0.0
 for {set j 0} {$j <= $nf} {incr j 2} {
     via1 [column $j] $source_y
