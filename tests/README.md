@@ -54,6 +54,8 @@ print every figure.
 | flag_code0, flag_code31 | a code set as by `--at code=N` reaches the code pins and names the figures, and no other code runs |
 | flag_stuck_high, flag_stuck_low | a flag that never falls or never rises voids both thresholds |
 | flag_open_rf | an open feedback resistor voids every operating point, so no transient runs and no threshold is printed |
+| amp_known | the amp bench's gm (less 1/Rf), drain and XI levels, gate-drain and input capacitance against an ideal 2 mS transconductance with 50 and 100 fF |
+| amp_drain_low, amp_open_rf, amp_cells_rf_open | a drain below 0.2 V, or XI's DC away from XO's with the feedback resistor left open (on a stand-in and on the project's own amplifier), voids gm |
 
 `python3 tests/powerdown_test.py` checks benches/powerdown_edges.py, which reads the clock's and
 the flag's edges after EN falls, on waveforms written by the test:
