@@ -48,7 +48,8 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-# a configuration that simulates its own merged netlist names it through a var, emptied here
+# signoff extract refuses a configuration whose extracted netlist is missing, so one that
+# simulates its own merged netlist names it through a var, emptied here
 EXTRACT_FLAGS_amp := -D merged=
 
 build/extracted/%_merged.spice: build/layout/%.gds layout/merge_fingers.py signoff/%.toml cells/%.spice
