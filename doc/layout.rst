@@ -253,11 +253,11 @@ The picture is drawn from the built GDS by layout/png.py (``make png``).
 The transistor's gates are joined by a metal 1 bar below the fingers, which runs on to the
 right as the XI wire. Its drain columns rise in metal 1 over the top of the guard ring to a bar
 that carries XO to the right. XI and XO therefore leave the device on opposite sides and cross
-the 0.9 um gap between the two guard rings 7.5 um apart. The source
-columns are joined by a metal 2 strap across the middle of the fingers, which ends on the VSS
-spine over the ring's left side. The resistor's segments lie as rows, joined in series at
-alternate ends by metal 1, so the free ends of the first and last rows are both on the left,
-level with the gate bar and the drain bar. LVS merges the ten segments into one resistor.
+the 0.9 um gap between the two guard rings 7.5 um apart. The source columns are joined by a
+metal 2 strap across the middle of the fingers, which ends on the VSS spine over the ring's
+left side. The resistor's segments lie as rows, joined in series at alternate ends by metal 1,
+so the free ends of the first and last rows are both on the left, level with the gate bar and
+the drain bar. LVS merges the ten segments into one resistor.
 
 =========== ===========================================================================
 Device      Arrangement
@@ -271,8 +271,9 @@ xrf         10 rows of 50/0.35 um at a pitch of 0.83 um, the first (XI) level wi
 =========== ===========================================================================
 
 Both rings are tied to VSS, the transistor's through the spine and the resistor's through a
-metal 1 rail that runs from the spine along the bottom of the cell. XI crosses the transistor ring's right
-side, and XI and XO cross the resistor ring's left side, where neither ring has metal 1.
+metal 1 rail that runs from the spine along the bottom of the cell. XI crosses the transistor
+ring's right side, and XI and XO cross the resistor ring's left side, where neither ring has
+metal 1.
 
 Straps
 ~~~~~~
