@@ -6,9 +6,9 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := negres mirror dnl df osc loop startup flag powerdown jitter
-DRAWN := lvmirror dac peakdet
+DRAWN := lvmirror dac peakdet comparator
 # drawn cells whose own configuration simulates the merged netlist, through its var merged
-OWN_MERGED := peakdet
+OWN_MERGED := peakdet comparator
 CROSSINGS := ff_hot_1v6 ff_hot_1v98 ss_cold_1v98 tt_hot_1v6 ss_passives_low ff_passives_high
 CROSSING_BENCHES := mirror dnl negres loop startup df flag
 
