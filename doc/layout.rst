@@ -1,8 +1,9 @@
 Layout
 ======
 
-The mirror and the DAC are drawn from the kit's Magic device generators by short Tcl scripts,
-and ``make layout`` writes their GDS into build/layout. The other cells stay schematics.
+The mirror, the DAC, the peak detector and the comparator are drawn from the kit's Magic
+device generators by short Tcl scripts, and ``make layout`` writes their GDS into build/layout.
+The amplifier and the squarer stay schematics.
 
 Mirror
 ------
@@ -236,3 +237,178 @@ signoff holds to the schematic and to Magic's capacitance. The mirror and DAC co
 simulate Magic's netlists as they are. At tt the merged netlists give the same figures to
 four digits as the full ones (mirror gain error 0.1434% both, with the DAC's schematic, and
 DAC step 6.4358 uA both).
+
+Peak detector
+-------------
+
+The peak detector (peakdet) is drawn by layout/peakdet.tcl, and ``make layout`` writes
+build/layout/peakdet.gds. The cell is 164.4 by 89.1 um (14,650 um2). Two NMOS rows on the
+substrate sit at the bottom: the five sink stacks, and above them the bias chain, the three
+power-down sinks and the enable inverter's NMOS. A routing channel with one metal2 track for
+each of 12 nets lies above them. Over the channel the isolated row sits in one deep n-well, and
+the PMOS row (the chain's mirror, the pbias pull-up and the enable inverter's PMOS) sits in its
+own n-well 5 um to its right. The four MIM capacitors and the three poly resistors stand in a
+row over both.
+
+.. image:: layout_peakdet.png
+   :width: 60%
+
+The followers, the replica units and the bias copies take their body from their source, so each
+group sits on a p-well of its own. The deep n-well carries the kit's n-well ring and N-tap ring
+(sky130::deep_nwell_draw), tied to VDD, and an n-well strip between every two neighbours on
+different p-wells splits its inside into six p-wells: level, then REF and PEAK in turn. Each
+device keeps the generator's P-tap ring, which is wired to its source net, so the extracted
+netlist carries the body on PEAK, REF or level as the schematic does.
+
+================================= ==============================================================
+Devices                           Arrangement
+================================= ==============================================================
+xm11, xm12 and xm19a to xm19d     one row, replica unit (R, 3.2/0.5 um) and follower (F,
+                                  4/0.5 um) in the order R F R R F R, so both groups have their
+                                  centroid at the row's centre
+xm7 to xm10                       one device of four 4/0.5 um fingers at the left end of the same
+                                  deep n-well, on the level p-well
+xm13 to xm18, xm20 to xm25 a to d five alike stacks of six 0.42/4 um fingers in series on one
+                                  diffusion, REF or PEAK on the left and VSS on the right, in
+                                  the order a b hold c d
+xm1a to xm1g                      seven 3.1/4 um fingers in series on one diffusion
+xm5, xm6                          four lvt fingers of 8/16 um in the order A B B A (A the diode
+                                  on pbias, B the copy on top), sharing their VDD columns
+xc1, xr3                          side by side above the left half of the isolated row, over
+                                  the first follower
+xc2, xc3, xc4                     to their right, the hold capacitor over the right half of the
+                                  isolated row
+================================= ==============================================================
+
+The hold capacitor is one MIM of 38 by 38 um, as in the schematic, drawn by the kit's generator
+with its width limit raised from 30 to 38 um. Both DRC decks pass it. Every capacitor's top
+plate drops in metal4 to a via 2 um below its bottom plate and continues in metal3. The
+resistors are snakes of an even number of segments, so both heads sit at the bottom: bias_res
+(xr1) has 10 segments of 37.82 um, coupling_res (xr3) 14 of 35.89 um and level_res (xr2) 10 of
+33 um, which extract at 371.03, 499.99 and 327.01 um against 371, 500 and 327 um. Each
+resistor's P-tap ring is tied to VSS from its bottom side.
+
+The gate net stays out of the channel. It runs on a metal2 track of its own above the isolated
+row, from the follower gates to the input capacitor and the coupling resistor placed next to
+them, because every femtofarad on it divides the swing against the 0.25 pF input capacitor.
+It carries 27.8 fF of wiring, of which 12.2 fF is to XI, and with it the threshold at tt reads
+147.9 mV against 140.7 mV on the schematic (``signoff sim signoff/peakdet.toml peakdet --corner
+tt``, with and without ``--schematic``). The input capacitor's bottom plate, whose capacitance to
+the substrate is part of that load, is on gate, as the schematic orders its terminals. The ports
+are labelled on metal2 at the left end of the channel.
+
+Every current of the detector comes from VBN, so it does not depend on the code. The largest
+supply current of the four corners, 3.58 uA at ff_cold (3.24 uA at ss_hot, 85 C), both from the
+peakdet bench at 230 mV of swing, is taken as the current of every strap and via below.
+
+================================== ==================== ============ ========================
+Strap or via stack                 Layer, width or cuts Current      Half the rule
+================================== ==================== ============ ========================
+VDD and VSS channel tracks         metal2, 0.5 um       3.58 uA      0.70 mA
+supply straps of the four rows     metal2, 0.5 um       3.58 uA      0.70 mA
+supply wires, straps to tracks     metal3, 0.5 um       3.58 uA      1.70 mA
+via2 at each end of those wires    one cut              3.58 uA      0.24 mA
+columns and rings, and their mcon  metal1 0.23 um, mcon 3.58 uA      0.32 mA, 0.18 mA
+via1 from columns and rings        one cut              3.58 uA      0.145 mA
+capacitor top-plate drops          metal4 0.6 um, via3  AC only      2.0 mA, 0.24 mA
+================================== ==================== ============ ========================
+
+The figures below are from ``signoff run signoff/peakdet.toml`` at commit 84bab85, whose peakdet
+bench drives XI from 10 ohm with a 16 MHz sine whose amplitude is held at 80 mV for 5 us and
+then ramped at 5 mV/us to 230 mV, with VBN from a copy of the DAC's 3.1/4 um diode at its 10 uA,
+EN high, and 0.2 pF on PEAK and REF for the comparator's inputs. The threshold is XI's amplitude
+where PEAK first rises through REF. The same bench with the ramp at 2.5 mV/us reads it 1.8 mV
+lower on the schematic at tt. The row simulates build/extracted/peakdet_merged.spice, with the
+parallel fingers merged, which gives the same threshold as Magic's full netlist at tt (147.91 mV,
+``-D merged=build/extracted/peakdet.spice``).
+
+================================== ===========================================================
+Check                              Result
+================================== ===========================================================
+DRC (KLayout deck, Magic full)     no violation
+LVS                                62 devices and 7 ports match
+extracted netlist                  64 devices, 194 capacitors (849 fF of wiring)
+detector threshold, extracted      147.9 mV (tt), 169.8 (ss_hot), 164.5 (ss_cold), 125.7
+                                   (ff_cold), against 100 to 200 mV
+REF at the threshold               0.538 V (tt), 0.602 (ss_hot), 0.587 (ss_cold), 0.470
+                                   (ff_cold)
+================================== ===========================================================
+
+Comparator
+----------
+
+The comparator is drawn by layout/comparator.tcl, and ``make layout`` writes
+build/layout/comparator.gds. The cell is 110.9 by 73.1 um (8,107 um2). The NMOS load row sits at
+the bottom, and above it a row holds the tail bias, the stage keeper and arming stacks, the
+output buffer's NMOS, the enable inverter's NMOS and the arming and power-down NMOS. A channel
+of 18 metal2 tracks lies above them. Over the channel sits the input pair in an n-well of its
+own, tied to the tail, and above it the PMOS row in a VDD n-well 1.65 um clear of it. The arming
+capacitor (32 by 32 um, drawn as in the schematic with the generator's width limit raised to
+32 um) stands to the right of the PMOS rows.
+
+.. image:: layout_comparator.png
+   :width: 60%
+
+The pair and the load are drawn in pairs of fingers around a shared drain, with a dummy at each
+end whose gate, source and drain are on the row's supply (tail or VSS), so LVS drops it.
+
+=================== ============================================================================
+Devices             Arrangement
+=================== ============================================================================
+xm4, xm5            one row of 18 lvt fingers of 10/2 um: dummy, A A B B B B A A A A B B B B A A,
+                    dummy (A xm4 on PEAK, B xm5 on REF), sources on the tail
+xm6, xm7, xm10,     one row of 4/2 um fingers: dummy, E E A A B B B B A A F F, dummy (A the left
+xm11                diode xm6, B the right diode xm7, E xm10 to stage, F xm11 to mirror)
+xm8, xm9            one row of 4.2/2 um fingers: dummy, C C D D D D C C, dummy (C xm8 on left,
+                    D xm9 on right)
+=================== ============================================================================
+
+The schematic gives xm6 to xm11 as single fingers. The layout draws them as four fingers of
+4 um (xm6, xm7), four of 4.2 um (xm8, xm9) and two of 4 um (xm10, xm11), with the same total
+width and length, and LVS merges the parallel fingers, so the schematic is unchanged. The ports
+are labelled on metal2 at the left end of the channel.
+
+The comparator's currents come from VBN, with no dependence on the code, and its output buffer
+draws no DC current. The largest supply current of the four corners, 3.85 uA at ff_cold
+(3.35 uA at ss_hot, 85 C), from the comparator bench with the flag low, is taken as the current
+of every strap and via.
+
+================================== ==================== ============ ========================
+Strap or via stack                 Layer, width or cuts Current      Half the rule
+================================== ==================== ============ ========================
+VDD and VSS channel tracks         metal2, 0.5 um       3.85 uA      0.70 mA
+supply straps of the four rows     metal2, 0.5 um       3.85 uA      0.70 mA
+supply wires, straps to tracks     metal3, 0.5 um       3.85 uA      1.70 mA
+via2 at each end of those wires    one cut              3.85 uA      0.24 mA
+columns and rings, and their mcon  metal1 0.23 um, mcon 3.85 uA      0.32 mA, 0.18 mA
+via1 from columns and rings        one cut              3.85 uA      0.145 mA
+arming capacitor's top-plate drop  metal4 0.6 um, via3  0.26 uA      2.0 mA, 0.24 mA
+================================== ==================== ============ ========================
+
+The figures below are from ``signoff run signoff/comparator.toml`` at commit 84bab85, whose
+comparator bench holds REF at 0.5375 V (the detector's REF at tt in its own bench) and ramps
+PEAK from 15 mV under REF to 15 mV over it and back at 0.01 mV/us, from 10 us, after the arming
+delay, with VBN from a copy of the DAC's diode at 10 uA and EN high. The thresholds are PEAK -
+REF where OSC_OK crosses VDD/2. The ramp is this slow because the comparator answers an
+overdrive of a millivolt or two in microseconds, and a faster ramp reads the width wider. The
+same bench with the ramp's rate changed reads the width on the extracted netlist at tt as
+7.99 mV at 1 mV/us, 2.87 mV at 0.1, 1.72 mV at 0.01 and 1.52 mV at 0.0025 mV/us.
+
+================================== ===========================================================
+Check                              Result
+================================== ===========================================================
+DRC (KLayout deck, Magic full)     no violation
+LVS                                35 devices and 7 ports match
+extracted netlist                  69 devices (every finger and six dummies), 152 capacitors
+rising threshold, extracted        0.90 mV (tt), 0.94 (ss_hot), 0.90 (ss_cold), 0.83 (ff_cold)
+falling threshold, extracted       -0.82 mV (tt), -0.84 (ss_hot), -0.81 (ss_cold), -0.73
+                                   (ff_cold)
+hysteresis, extracted              1.72 mV (tt), 1.78 (ss_hot), 1.71 (ss_cold), 1.56
+                                   (ff_cold), against at least 5 mV: not met
+================================== ===========================================================
+
+The hysteresis row fails at every corner, and the run ends in SIGNOFF FAIL. The schematic gives
+1.02 to 1.10 mV with the same bench, so the width is set by the cross-coupled load's ratio of
+1.05, not by the layout. The row simulates build/extracted/comparator_merged.spice, which gives
+the same width as Magic's full netlist at tt (1.7193 against 1.7194 mV, ``-D
+merged=build/extracted/comparator.spice``).
