@@ -17,11 +17,6 @@ proc around {layer x y dx dy} {
     rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
-proc at {x y w h} {
-    box values [u [expr {$x - $w / 2.0}]] [u [expr {$y - $h / 2.0}]] \
-        [u [expr {$x + $w / 2.0}]] [u [expr {$y + $h / 2.0}]]
-}
-
 proc via1 {x y} {
     around metal1 $x $y 0.13 0.16
     around metal2 $x $y 0.16 0.13
@@ -92,16 +87,13 @@ proc vertical {net x0 x1 y kind} {
     lappend verticals [list $net $x0 $x1 $y $kind]
 }
 
-# generator offsets: diffusion above the ring's bottom line, gate pads below the diffusion
-array set diff_offset {pfet_01v8_lvt 0.835 pfet_01v8 0.835 nfet_01v8 0.785}
-
 proc local_nets {inst supply} {
     set nets [concat [dict get $inst cols] [list [dict get $inst ring]]]
     return [lsearch -all -inline -not -regexp [lsort -unique $nets] "^($supply|~)\$"]
 }
 
 # place one row of devices left to right from x, bottom at y
-proc place_row {specs x y gap supply} {
+proc place_row {specs x y gap} {
     set row {}
     foreach spec $specs {
         lassign $spec name dev w l cols gates ring
@@ -117,11 +109,12 @@ proc place_row {specs x y gap supply} {
 
         # gate pads and diffusion, read from the cell
         lassign [extent $name polycont] px0 py0 px1 py1
-        lassign [extent $name [expr {[string match pfet* $dev] ? "pdiff" : "ndiff"}]] dx0 - dx1 -
+        lassign [extent $name [expr {[string match pfet* $dev] ? "pdiff" : "ndiff"}]] dx0 - dx1 dy1
         dict set inst pad_bottom [expr {($py0 + $py1) / 2.0 - 0.13}]
         dict set inst pad_top [expr {($py0 + $py1) / 2.0 + 0.13}]
         dict set inst pitch [expr {($dx1 - $dx0 - 0.29) / $nf}]
         dict set inst column0 [expr {$dx0 + 0.145}]
+        dict set inst diff_top $dy1
         dict set inst pad_half [expr {($px1 - $px0 - ($nf - 1) * [dict get $inst pitch]) / 2.0 + 0.06}]
 
         set footprint [expr {2.0 * [llength [lsort -unique [concat $cols $gates [list $ring]]]] + 1.0}]
@@ -135,7 +128,6 @@ proc place_row {specs x y gap supply} {
 
 # straps above each device, gate bar below, ring to its own net's strap
 proc draw_row {row supply} {
-    global diff_offset
     set top -1e9
     set tracks 0
     foreach inst $row {
@@ -159,8 +151,6 @@ proc draw_row {row supply} {
         # ring up to its net's strap
         rect metal1 [expr {$x0 - 0.115}] [expr {$y1 - 0.3}] [expr {$x0 + 0.115}] $track($ring)
         via1 $x0 $track($ring)
-
-        set diff_top [expr {$y0 + $diff_offset($dev) + $w}]
 
         # source and drain columns up to their straps; the inner columns of a stack stay bare
         for {set c 0} {$c <= $nf} {incr c} {
@@ -272,9 +262,9 @@ set pmos [list \
 
 set left 4.0
 set gap 2.0
-set row [place_row $nmos_load $left 0.0 $gap VSS]
+set row [place_row $nmos_load $left 0.0 $gap]
 set y [expr {[lindex [draw_row $row VSS] 0] + 0.25 + $gap}]
-set row [place_row $nmos $left $y $gap VSS]
+set row [place_row $nmos $left $y $gap]
 set y [expr {[lindex [draw_row $row VSS] 0] + 0.25 + $gap}]
 
 set nets {VDD VSS PEAK REF VBN OSC_OK EN pbias tail left right stage mirror drive enable_b arm_diode arm hold_off}
@@ -282,13 +272,13 @@ set channel [expr {$y + 0.5}]
 set y [expr {$channel + [llength $nets] * 1.0 + 2.0}]
 
 # the pair's n-well, on the tail, kept 1.27 um clear of the VDD n-well above it
-set row [place_row $pmos_pair $left $y $gap tail]
+set row [place_row $pmos_pair $left $y $gap]
 set pair_supply [lindex [draw_row $row tail] 0]
 set upper_right [dict get [lindex $row end] edge]
 rect nwell [expr {$left - 1.0}] [expr {$y - 1.0}] [expr {$upper_right + 1.0}] [expr {$pair_supply + 0.6}]
 set y [expr {$pair_supply + 0.25 + 3.0}]
 
-set row [place_row $pmos $left $y $gap VDD]
+set row [place_row $pmos $left $y $gap]
 set pmos_supply [lindex [draw_row $row VDD] 0]
 set row_right [dict get [lindex $row end] edge]
 set upper_right [expr {max($upper_right, $row_right)}]

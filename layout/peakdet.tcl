@@ -86,14 +86,12 @@ proc slot {x0 x1} {
 }
 
 # vertical wire in metal3 to the channel, placed later in the span x0 to x1. it starts on a
-# metal2 strap (strap), a metal1 bar (bar), its own net's metal3 (plate) or metal4 (top)
+# metal2 strap (strap), a metal1 bar (bar), a resistor's head (head), its own net's metal3
+# (plate) or metal4 (top)
 proc vertical {net x0 x1 y kind} {
     global verticals
     lappend verticals [list $net $x0 $x1 $y $kind]
 }
-
-# generator offsets: diffusion above the ring's bottom line, gate pads below the diffusion
-array set diff_offset {pfet_01v8_lvt 0.835 pfet_01v8 0.835 nfet_01v8 0.785}
 
 proc local_nets {inst supply} {
     set nets [concat [dict get $inst cols] [list [dict get $inst ring]]]
@@ -101,7 +99,7 @@ proc local_nets {inst supply} {
 }
 
 # place one row of devices left to right from x, bottom at y
-proc place_row {specs x y gap supply} {
+proc place_row {specs x y gap} {
     set row {}
     foreach spec $specs {
         lassign $spec name dev w l cols gates ring
@@ -117,11 +115,12 @@ proc place_row {specs x y gap supply} {
 
         # gate pads and diffusion, read from the cell
         lassign [extent $name polycont] px0 py0 px1 py1
-        lassign [extent $name [expr {[string match pfet* $dev] ? "pdiff" : "ndiff"}]] dx0 - dx1 -
+        lassign [extent $name [expr {[string match pfet* $dev] ? "pdiff" : "ndiff"}]] dx0 - dx1 dy1
         dict set inst pad_bottom [expr {($py0 + $py1) / 2.0 - 0.13}]
         dict set inst pad_top [expr {($py0 + $py1) / 2.0 + 0.13}]
         dict set inst pitch [expr {($dx1 - $dx0 - 0.29) / $nf}]
         dict set inst column0 [expr {$dx0 + 0.145}]
+        dict set inst diff_top $dy1
         dict set inst pad_half [expr {($px1 - $px0 - ($nf - 1) * [dict get $inst pitch]) / 2.0 + 0.06}]
 
         set footprint [expr {1.2 * [llength [lsort -unique [concat $cols $gates [list $ring]]]] + 1.0}]
@@ -135,7 +134,6 @@ proc place_row {specs x y gap supply} {
 
 # straps above each device, gate bar below, ring to its own net's strap
 proc draw_row {row supply} {
-    global diff_offset
     set top -1e9
     set tracks 0
     foreach inst $row {
@@ -159,8 +157,6 @@ proc draw_row {row supply} {
         # ring up to its net's strap
         rect metal1 [expr {$x0 - 0.115}] [expr {$y1 - 0.3}] [expr {$x0 + 0.115}] $track($ring)
         via1 $x0 $track($ring)
-
-        set diff_top [expr {$y0 + $diff_offset($dev) + $w}]
 
         # source and drain columns up to their straps; the inner columns of a stack stay bare
         for {set c 0} {$c <= $nf} {incr c} {
@@ -258,9 +254,9 @@ set pmos [list \
 
 set left 4.0
 set gap 2.0
-set row [place_row $sinks $left 0.0 $gap VSS]
+set row [place_row $sinks $left 0.0 $gap]
 set y [expr {[lindex [draw_row $row VSS] 0] + 0.25 + $gap}]
-set row [place_row $nmos $left $y $gap VSS]
+set row [place_row $nmos $left $y $gap]
 set y [expr {[lindex [draw_row $row VSS] 0] + 0.25 + $gap}]
 
 set nets {VDD VSS XI VBN PEAK REF EN pbias top bias level enable_b}
@@ -268,7 +264,7 @@ set channel [expr {$y + 0.5}]
 set y [expr {$channel + [llength $nets] * 1.0 + 2.0}]
 
 # isolated row: one deep n-well, and an n-well strip between neighbours of different p-wells
-set row [place_row $isolated [expr {$left + 3.0}] $y 3.0 VDD]
+set row [place_row $isolated [expr {$left + 3.0}] $y 3.0]
 lassign [draw_row $row VDD] iso_supply iso_top
 set well_left [expr {[dict get [lindex $row 0] x0] - 1.9}]
 set well_right [expr {[dict get [lindex $row end] x1] + 1.9}]
@@ -298,7 +294,7 @@ set track(gate) [expr {$iso_supply + 1.0}]
 
 # pmos row beside it, 4.5 um clear of the deep n-well, in one n-well
 set pmos_left [expr {$well_right + 0.4 + 4.5 + 1.5}]
-set row [place_row $pmos $pmos_left $y $gap VDD]
+set row [place_row $pmos $pmos_left $y $gap]
 lassign [draw_row $row VDD] pmos_supply -
 set row_right [dict get [lindex $row end] edge]
 rect nwell [expr {$pmos_left - 1.0}] [expr {$y - 1.0}] [expr {$row_right + 1.0}] [expr {$pmos_supply + 1.0}]
