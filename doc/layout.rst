@@ -313,7 +313,7 @@ via1 from columns and rings        one cut              3.58 uA      0.145 mA
 capacitor top-plate drops          metal4 0.6 um, via3  AC only      2.0 mA, 0.24 mA
 ================================== ==================== ============ ========================
 
-The figures below are from ``signoff run signoff/peakdet.toml`` at commit 84bab85, whose peakdet
+The figures below are from ``signoff run signoff/peakdet.toml`` at commit 8dd5732, whose peakdet
 bench drives XI from 10 ohm with a 16 MHz sine whose amplitude is held at 80 mV for 5 us and
 then ramped at 5 mV/us to 230 mV, with VBN from a copy of the DAC's 3.1/4 um diode at its 10 uA,
 EN high, and 0.2 pF on PEAK and REF for the comparator's inputs. The threshold is XI's amplitude
@@ -385,7 +385,7 @@ via1 from columns and rings        one cut              3.85 uA      0.145 mA
 arming capacitor's top-plate drop  metal4 0.6 um, via3  0.26 uA      2.0 mA, 0.24 mA
 ================================== ==================== ============ ========================
 
-The figures below are from ``signoff run signoff/comparator.toml`` at commit 84bab85, whose
+The figures below are from ``signoff run signoff/comparator.toml`` at commit 8dd5732, whose
 comparator bench holds REF at 0.5375 V (the detector's REF at tt in its own bench) and ramps
 PEAK from 15 mV under REF to 15 mV over it and back at 0.01 mV/us, from 10 us, after the arming
 delay, with VBN from a copy of the DAC's diode at 10 uA and EN high. The thresholds are PEAK -
