@@ -291,11 +291,10 @@ resistor's P-tap ring is tied to VSS from its bottom side.
 The gate net stays out of the channel. It runs on a metal2 track of its own above the isolated
 row, from the follower gates to the input capacitor and the coupling resistor placed next to
 them, because every femtofarad on it divides the swing against the 0.25 pF input capacitor.
-It carries 27.8 fF of wiring, of which 12.2 fF is to XI, and with it the threshold at tt reads
-147.9 mV against 140.7 mV on the schematic (``signoff sim signoff/peakdet.toml peakdet --corner
-tt``, with and without ``--schematic``). The input capacitor's bottom plate, whose capacitance to
-the substrate is part of that load, is on gate, as the schematic orders its terminals. The ports
-are labelled on metal2 at the left end of the channel.
+It carries 27.8 fF of wiring, of which 12.2 fF is to XI, and with it the threshold reads 5 to
+8 mV higher than on the schematic at every corner (table below). The input capacitor's bottom
+plate, whose capacitance to the substrate is part of that load, is on gate, as the schematic
+orders its terminals. The ports are labelled on metal2 at the left end of the channel.
 
 Every current of the detector comes from VBN, so it does not depend on the code. The largest
 supply current of the four corners, 3.58 uA at ff_cold (3.24 uA at ss_hot, 85 C), both from the
@@ -330,6 +329,8 @@ LVS                                62 devices and 7 ports match
 extracted netlist                  64 devices, 194 capacitors (849 fF of wiring)
 detector threshold, extracted      147.9 mV (tt), 169.8 (ss_hot), 164.5 (ss_cold), 125.7
                                    (ff_cold), against 100 to 200 mV
+the same on the schematic          140.7 mV (tt), 161.4 (ss_hot), 156.7 (ss_cold), 119.8
+                                   (ff_cold), from ``signoff sim`` with ``--schematic``
 REF at the threshold               0.538 V (tt), 0.602 (ss_hot), 0.587 (ss_cold), 0.470
                                    (ff_cold)
 ================================== ===========================================================
