@@ -409,7 +409,7 @@ hysteresis, extracted              1.72 mV (tt), 1.78 (ss_hot), 1.71 (ss_cold), 
 ================================== ===========================================================
 
 The hysteresis row fails at every corner, and the run ends in SIGNOFF FAIL. The schematic gives
-1.02 to 1.10 mV with the same bench, so the width is set by the cross-coupled load's ratio of
-1.05, not by the layout. The row simulates build/extracted/comparator_merged.spice, which gives
+1.02 to 1.10 mV with the same bench, so the shortfall lies in the circuit, whose hysteresis
+comes from the cross-coupled load's ratio of 1.05, and not in the layout. The row simulates build/extracted/comparator_merged.spice, which gives
 the same width as Magic's full netlist at tt (1.7193 against 1.7194 mV, ``-D
 merged=build/extracted/comparator.spice``).
