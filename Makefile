@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := negres mirror dnl df osc loop startup flag powerdown jitter
-DRAWN := lvmirror dac
+DRAWN := lvmirror dac squarer
 CROSSINGS := ff_hot_1v6 ff_hot_1v98 ss_cold_1v98 tt_hot_1v6 ss_passives_low ff_passives_high
 CROSSING_BENCHES := mirror dnl negres loop startup df flag
 
@@ -48,8 +48,12 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
+# a configuration that simulates its own merged netlist names it in [vars], and is extracted
+# with that entry empty
+EXTRACT_FLAGS_squarer := -D merged=
+
 build/extracted/%_merged.spice: build/layout/%.gds layout/merge_fingers.py signoff/%.toml cells/%.spice
-	$(SIGNOFF) extract signoff/$*.toml $*
+	$(SIGNOFF) extract $(EXTRACT_FLAGS_$*) signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # pictures of the drawn cells in doc/
