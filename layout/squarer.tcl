@@ -26,7 +26,7 @@ proc place {cell x y {orient ""}} {
     }
 }
 
-# one generated cell per parameter set
+# generated cells, one per parameter set
 proc generate {model args} {
     global generated
     set key [list $model {*}$args]
@@ -39,7 +39,7 @@ proc generate {model args} {
     return $generated($key)
 }
 
-# bounding box of one layer of a generated cell, in um about its origin
+# layer extent of a generated cell, in um
 proc extent {cell layer} {
     load $cell
     box values -1000000 -1000000 1000000 1000000
@@ -51,8 +51,7 @@ proc extent {cell layer} {
     return [lmap v $found {expr {$v / 200.0}}]
 }
 
-# every wire that crosses the channel or a band is kept as a box, and a box of another net
-# closer than the layer's spacing is an error (or, for the passives' stubs, a reason to move)
+# clearance between nets; a clash stops the build, or moves a passive's stub
 array set spacing {metal1 0.139 metal3 0.299 metal4 0.299}
 set shapes {}
 proc clash {layer net x0 y0 x1 y1} {
@@ -72,7 +71,7 @@ proc shape {layer net x0 y0 x1 y1} {
     lappend shapes [list $layer $net {*}$box]
 }
 
-# channel tracks from the bottom up; in sits between bias and vdd, away from the clock nets
+# channel tracks, bottom up; in sits between bias and vdd, away from the clock nets
 set order {VSS master slave wanted late CLK hold gate_mid n3 clock clock_b master_b master_fb
     enabled clear clear_mid clear_b ok_b ok_mid EN OK run_b run_mid run n2 n1 foot1 foot_replica
     bias in VDD}
@@ -91,8 +90,7 @@ foreach net $order {
 set p_base [expr {$track_y(VDD) + 1.1}]
 set n_base -1.2
 
-# source and drain columns run in metal1 from the diffusion to their track, gates rise to metal3
-# over their own device
+# columns to tracks in metal1, gates in metal3
 proc to_track {net x y} {
     global track_y reach
     set yt $track_y($net)
@@ -113,8 +111,7 @@ proc gate_to_track {net x y} {
     lappend reach($net) $x
 }
 
-# metal4 from a point up to a track, through the first free x from x_from towards x_to,
-# with a jog at y_jog
+# metal4 stub to a track, jogged to a free x
 proc stub {net x y x_from x_to y_jog} {
     global track_y reach
     set yt $track_y($net)
@@ -142,9 +139,8 @@ proc stub {net x y x_from x_to y_jog} {
     error "no free x for $net between $x_from and $x_to"
 }
 
-# one transistor of one finger, placed from its diffusion's left edge at x; upper band
-# transistors hang from p_base with the gate contact on top, lower band ones from n_base with
-# it below, so every column reaches the channel without passing a gate contact
+# single-finger transistor; its gate contact faces away from the channel, so the source and
+# drain columns reach it in metal1
 proc mos {band x model w l left gate right} {
     global p_base n_base band_edge
     set upper [expr {$band eq "upper"}]
@@ -163,7 +159,7 @@ proc mos {band x model w l left gate right} {
     return [expr {$ox + $dx1}]
 }
 
-# a row of transistors from x with a gap between diffusions; returns the right edge
+# row of transistors
 proc row {band x devices} {
     foreach device $devices {
         set x [expr {[mos $band $x {*}[lrange $device 1 end]] + 1.0}]
@@ -173,8 +169,7 @@ proc row {band x devices} {
 
 # snake resistor, legs of equal length, both ends on one side. magic extracts a snake of n legs
 # of length leg as n (leg + 0.13) - 4.29 um long, so the legs are sized to give the schematic's
-# length. a leg off the 10 nm grid extracts up to 3.5 um longer, so legs are rounded to it.
-# returns the two ends' x, the contact heads' y span, the right edge and the far end's y
+# length. a leg off the 10 nm grid extracts up to 3.5 um longer, so legs are rounded to it
 proc snake {band x length legs} {
     global p_base n_base
     set leg [expr {round((($length + 4.29) / $legs - 0.13) * 100) / 100.0}]
@@ -202,8 +197,7 @@ proc snake {band x length legs} {
     return [list {*}$ends $h0 $h1 [expr {$ox + $bx1}] [expr {$oy + ($band eq "upper" ? $by1 : -$by1)}]]
 }
 
-# mim capacitor with its bottom plate's top left corner at x, top; returns the top plate's
-# contact box, the via3 column that reaches the bottom plate, and the plate's box
+# mim capacitor by its plate's top left corner
 proc mim {x top w l} {
     set cell [generate sky130_fd_pr__cap_mim_m3_1 w $w l $l]
     lassign [extent $cell metal3] px0 py0 px1 py1
@@ -218,7 +212,7 @@ proc mim {x top w l} {
     return $result
 }
 
-# supply rails with their taps, each joined to its track at both ends
+# supply rails with taps, linked to their tracks at both ends
 proc vdd_rail {x0 x1 top} {
     global track_y p_base
     set y [expr {$top + 0.45}]
@@ -254,7 +248,7 @@ proc vss_rail {x0 x1 bottom} {
     return $y
 }
 
-# devices: name, model, w, l, then the left column's net, the gate's and the right column's
+# name, model, w, l, left column, gate, right column
 set p_logic {
     {xok_p1 pfet_01v8 0.42 0.15 VDD EN ok_b}
     {xok_p2 pfet_01v8 0.42 0.15 VDD OK ok_b}
@@ -301,8 +295,7 @@ set n_logic {
     {xdelay_cap nfet_01v8 10 10 VSS late VSS}
 }
 
-# the replica beside the first stage, each pair in the same orientation with its source on
-# the left
+# replica beside the first stage, same orientation
 set p_input {
     {xoff_bias pfet_01v8 0.42 0.5 VDD run bias}
     {xmpr pfet_01v8_lvt 1.68 4 VDD bias bias}
@@ -333,7 +326,9 @@ set n_chain {
     {xgate_nh nfet_01v8 2.4 0.18 VSS hold CLK}
 }
 
-# logic pmos over the clear delay's resistor
+# each segment has transistors on one side of the channel only, so their wires never cross
+
+# logic pmos over the delay resistor
 set band_edge $p_base
 set x0 2.0
 set x1 [row upper $x0 $p_logic]
@@ -341,8 +336,7 @@ set vdd_logic [vdd_rail $x0 $x1 $band_edge]
 lassign [snake lower $x0 400 40] delay_left delay_right delay_low delay_high delay_end
 set segment_end [expr {max($x1, $delay_end) + 2.5}]
 
-# bias resistors over the logic nmos, the enable latches' capacitors and the input nmos; the
-# chain runs from bias on the left to in on the right
+# bias resistors over the logic and input nmos
 set x $segment_end
 set ends {}
 foreach name {xr1 xr2 xr3 xr4} {
@@ -360,6 +354,7 @@ foreach {from to} [lrange $ends 1 end-1] net {r1 r2 r3} {
 }
 to_track in [lindex $ends end] $head
 
+# logic nmos, latch capacitors and input nmos
 set band_edge $n_base
 set x [row lower $segment_end $n_logic]
 set top [expr {$n_base - 1.2}]
@@ -381,12 +376,13 @@ set vdd_chain [vdd_rail $x0 $x1 $band_edge]
 lassign [mim [expr {$x0 + 2.0}] [expr {$n_base - 0.8}] 14 14] coupling_contact coupling_strip coupling_plate
 set segment_end [expr {max($x1, [lindex $coupling_plate 2]) + 2.5}]
 
+# chain nmos
 set band_edge $n_base
 set x [row lower $segment_end $n_chain]
 set vss_chain [vss_rail $segment_end $x $band_edge]
 set right_edge [expr {$x + 2.0}]
 
-# stubs of the passives below the channel, in metal4 over everything else
+# passive stubs below the channel, in metal4
 set jog [expr {$n_base - 0.5}]
 foreach {net xe} [list wanted $delay_left late $delay_right] {
     set y [expr {$delay_high - 0.4}]
@@ -401,18 +397,17 @@ foreach {net contact strip plate} $caps {
     lassign $contact cx0 cy0 cx1 cy1
     lassign $strip sx0 sy0 sx1 sy1
     set top_x [expr {($cx0 + $cx1) / 2}]
-    stub $net $top_x [expr {($cy0 + $cy1) / 2}] $top_x [expr {$top_x - 2.0}] [expr {$top - 0.1 + 0.5}]
+    stub $net $top_x [expr {($cy0 + $cy1) / 2}] $top_x [expr {$top_x - 2.0}] [expr {$top + 0.4}]
     set strip_x [expr {($sx0 + $sx1) / 2}]
-    stub VSS $strip_x $sy1 $strip_x [expr {$strip_x + 2.0}] [expr {$top - 0.1 + 0.5}]
+    stub VSS $strip_x $sy1 $strip_x [expr {$strip_x + 2.0}] [expr {$top + 0.4}]
 }
 lassign $coupling_contact cx0 cy0 cx1 cy1
 lassign $coupling_strip sx0 sy0 sx1 sy1
 set strip_x [expr {($sx0 + $sx1) / 2}]
-stub in $strip_x $sy1 $strip_x [expr {$cx0 + 0.5}] [expr {[lindex $coupling_plate 3] + 0.6}]
 shape metal4 XI $cx0 $cy0 $cx1 $cy1
+stub in $strip_x $sy1 $strip_x [expr {$cx0 + 0.5}] [expr {[lindex $coupling_plate 3] + 0.6}]
 
-# tracks from the first to the last connection; supplies run the whole width, and EN and OK
-# reach the left edge, CLK the right
+# tracks; supplies span the cell, EN and OK reach the left edge, CLK the right
 foreach net $order {
     set xs [lsort -real $reach($net)]
     set left [expr {[lindex $xs 0] - 0.2}]
@@ -420,8 +415,6 @@ foreach net $order {
     if {$net in {VDD VSS EN OK}} { set left 0.0 }
     if {$net in {VDD VSS CLK}} { set right $right_edge }
     rect metal2 $left [expr {$track_y($net) - $track_half($net)}] $right [expr {$track_y($net) + $track_half($net)}]
-    set track_left($net) $left
-    set track_right($net) $right
 }
 
 # ports, in the schematic's order
