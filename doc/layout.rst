@@ -236,3 +236,135 @@ signoff holds to the schematic and to Magic's capacitance. The mirror and DAC co
 simulate Magic's netlists as they are. At tt the merged netlists give the same figures to
 four digits as the full ones (mirror gain error 0.1434% both, with the DAC's schematic, and
 DAC step 6.4358 uA both).
+
+Squarer
+-------
+
+The squarer is drawn by layout/squarer.tcl from the kit's Magic device generators, and
+``make layout`` writes build/layout/squarer.gds. The cell is 152.4 um wide and 47.3 um tall
+(7211 um²). A routing channel of 31 metal 2 tracks, one for each net, runs the length of the
+cell, with VDD as its top track and VSS as its bottom one. The transistors are single fingers
+without guard rings, placed above and below the channel. Those above have their gate contact on
+top and those below have it at the bottom, so the source and drain columns run straight to
+their tracks in metal 1, and each gate rises through via 1 and via 2 to a metal 3 wire that
+drops across its own device onto its track. Along its length the cell is divided into four
+segments, each with transistors on one side of the channel only, so no two of these wires
+cross. The passives fill the other side and reach their tracks in metal 4.
+
+.. image:: layout_squarer.png
+   :width: 80%
+
+The picture is drawn from the built GDS by layout/png.py (``make png``).
+
+=============== ====================================== ==========================================
+x (um)          Above the channel                      Below the channel
+=============== ====================================== ==========================================
+2 to 36         the 20 logic PMOS                      the clear delay's resistor xdelay
+38 to 113       the bias resistors xr1 to xr4          the 20 logic NMOS with xdelay_cap, the
+                                                       latch capacitors xcap_master and
+                                                       xcap_slave, then the input NMOS
+115 to 141      the input PMOS, then xmp2, xmp3 and    the coupling capacitor xc1
+                the output gate's PMOS
+143 to 150      none                                   xmn2, xmn3 and the output gate's NMOS
+=============== ====================================== ==========================================
+
+The PMOS of each segment share one n-well, with an n-tap row under a VDD rail along its top, and
+the NMOS segments have a substrate-tap row under a VSS rail along their bottom. Each rail is
+linked to its supply track at both ends. The ports are VDD and VSS on the rails of the chain's
+segments (metal 1), XI on the top plate of xc1 (metal 4), CLK at the right end of its track and
+EN and OK at the left end of theirs (metal 2).
+
+The replica and the first stage are placed as follows.
+
+=========================== ======================================================================
+Devices                     Arrangement
+=========================== ======================================================================
+xmpr, xmp1                  side by side above the channel in the order xoff_bias, xmpr, xmp1,
+                            xoff_n1, all with the source on the left and the gate contact on top
+xmnr, xmn1                  side by side below the channel, the foot node on the left and the
+                            gate contact below, under the right end of the bias resistors
+xfoot_replica, xfoot1       side by side next to xmn1, in the same orientation
+xc1                         14 by 14 um MIM below the input PMOS. Its bottom plate (in) reaches
+                            the in track in metal 4, and its top plate is XI.
+xr1 to xr4                  snakes of 22 legs, side by side from bias on the left to in on the
+                            right and joined at their heads in metal 1 (r1 to r3). xr4's end is
+                            5 um from xc1.
+=========================== ======================================================================
+
+The in track lies between the bias and VDD tracks, so that no switching net runs beside it. Magic
+extracts a snake resistor of n legs of length L as n (L + 0.13) - 4.29 um, provided that L is on
+the 10 nm grid (a leg of 9.975 um came out 3.5 um longer in all), so the legs are sized from the
+schematic's length and rounded to that grid. The extracted lengths are 250.03 um for each of
+xr1 to xr4 (22 legs of 11.43 um) and 400.11 um for xdelay (40 legs of 9.98 um).
+
+The generator alternates the gate contacts of 0.15 um fingers from one side to the other, which
+would put one of them on the channel side. xgate_ph and xgate_pc are therefore each drawn as two
+separate 4 um devices, which LVS merges into the schematic's W = 8 um, nf = 2 device.
+``make layout`` merges them the same way with layout/merge_fingers.py, and
+signoff/squarer.toml simulates build/extracted/squarer_merged.spice (57 transistors). The
+configuration names that file through its [vars] entry ``merged``, which the Makefile sets
+empty for ``signoff extract``, because the merged netlist is made from that extraction.
+
+Supply straps
+~~~~~~~~~~~~~
+
+The straps are sized for the supply current averaged over the squarer bench's 16 measured
+periods. It is highest at ff, 1.98 V and 85 C, 18.7 uA (``signoff sim signoff/squarer.toml
+squarer --corner ff_cold --at temp=85``), against 11.3 uA at tt, 8.3 at ss_hot, 6.9 at ss_cold
+and 15.8 at ff_cold. Every strap carries at most this whole current. The limits are the kit's
+DC average ones at Tj = 90 C, from the sky130hd technology LEF.
+
+=================================== =========================== ============ ====================
+Strap or via stack                  Size                        Current      Limit
+=================================== =========================== ============ ====================
+VDD track                           metal 2, 0.6 um wide        18.7 uA      1.68 mA (2.8 mA/um)
+VSS track                           metal 2, 0.6 um wide        18.7 uA      1.68 mA (2.8 mA/um)
+VDD rails over the PMOS, with       metal 1, 0.5 um wide        18.7 uA      1.4 mA (2.8 mA/um)
+the n-taps
+VSS rails under the NMOS, with      metal 1, 0.5 um wide        18.7 uA      1.4 mA (2.8 mA/um)
+the substrate taps
+rail to track links, two at each    metal 1, 0.5 um wide, and   18.7 uA      0.58 mA (0.29 mA
+rail                                two via 1                                a via 1)
+source column of a transistor       metal 1, 0.23 um wide, one  18.7 uA      0.29 mA (via 1),
+                                    via 1 at its track, one or               0.36 mA (mcon)
+                                    more mcon
+xc1's bottom plate to the in track  metal 4, 0.4 um wide, via 3 12 uA peak   0.48 mA (via 2 and
+                                    and via 2                   at 0.3 V,    via 3)
+                                                                no mean
+=================================== =========================== ============ ====================
+
+Each is at least 15 times below its limit. The supply current peaks at 0.80 mA at ff_cold for a
+fraction of a nanosecond at each edge of CLK, while the output gate charges the 50 fF load. At
+that peak the tracks, the rails and the chain rail's two links (four via 1, 1.16 mA) stay within
+their limits, while each of the two source vias of the output gate's pull-up may carry about
+0.4 mA. Their mean is about 1.6 uA (50 fF at 1.98 V and 16 MHz).
+
+Results
+~~~~~~~
+
+The squarer bench (benches/squarer.sp) drives XI directly with a 0.3 V, 16 MHz sine about VDD/2
+from 10 ohm, holds EN and OK high through 1 kohm and loads CLK with 50 fF. It integrates in
+steps of 0.05 ns and takes the duty as the time above VDD/2, interpolated linearly across each
+step, between the first rising edge after 2 us and the 17th. The run gives no figure unless the
+operating point holds in within 1 mV of bias, the 16 periods span 1 us within 1%, 31 to 33
+crossings fall between the two edges and CLK swings rail to rail. At ss_cold, steps of 0.025 ns
+gave 52.235% against 52.213% (a run outside the configuration). The schematic gives 50.58% at
+tt and 51.70% at ss_cold (``signoff sim ... --schematic``).
+
+The figures below are from ``signoff run signoff/squarer.toml`` at commit ddeb614, which ended
+in SIGNOFF PASS.
+
+================================== ===========================================================
+Check                              Result
+================================== ===========================================================
+DRC (KLayout deck, Magic full)     no violation
+LVS                                65 devices and 6 ports match
+extracted netlist                  67 devices (the output gate's four fingers), 288
+                                   capacitors, 394.8 fF of wiring
+duty cycle of CLK, extracted       50.36% (tt), 50.93% (ss_hot), 52.21% (ss_cold), 50.06%
+                                   (ff_cold), against 45 to 55%
+================================== ===========================================================
+
+The extracted wiring capacitance at the pins (build/extracted/squarer.spice) is 19.5 fF on XI
+(18.0 fF of it to in, across xc1, and 1.4 fF to VSS), 12.7 fF on CLK, 18.3 fF on EN (4.3 fF of it
+to OK) and 11.1 fF on OK. The devices' own capacitances are in their models.
