@@ -36,7 +36,7 @@ end
 
 * 0.05 ns steps throughout, so no clock edge falls inside a step. the bias settles through
 * 1 mohm and 0.4 pf in about 0.4 us, and the duty is taken over the 16 periods from the
-* first rising edge after 2 us
+* first rising edge after 2 us, which must span 1 us within 1%
 tran 0.05n 3.1u 0 0.05n
 let t_first = -1
 let t_last = -1
@@ -46,39 +46,41 @@ let span_ns = 1e9*(t_last - t_first)
 echo "span_ns = $&span_ns"
 
 * time above vdd/2 in each step, interpolated linearly across the steps where clk crosses it
-let npts = length(time)
-let ta = time[0, npts - 2]
-let tb = time[1, npts - 1]
-let ca = v(clk)[0, npts - 2]
-let cb = v(clk)[1, npts - 1]
-let inside = ((ta + tb)/2 gt t_first)*((ta + tb)/2 lt t_last)
-let above_a = ca gt half
-let above_b = cb gt half
-let crossing = abs(above_a - above_b)
-let upper = (ca + cb + abs(ca - cb))/2
-let share = above_a*above_b + crossing*(upper - half)/(abs(cb - ca) + 1e-12)
-let duty = 100*mean(inside*(tb - ta)*share)/mean(inside*(tb - ta))
-let edges = mean(inside*crossing)*length(inside)
-let clk_high = vecmax(v(clk)[length(time)/2, npts - 1])
-let clk_low = vecmin(v(clk)[length(time)/2, npts - 1])
-echo "edges = $&edges"
+let good = (t_first gt 2e-6)*(abs(span_ns - 1000) lt 10)
+if good > 0.5
+  let npts = length(time)
+  let ta = time[0, npts - 2]
+  let tb = time[1, npts - 1]
+  let ca = v(clk)[0, npts - 2]
+  let cb = v(clk)[1, npts - 1]
+  let inside = ((ta + tb)/2 gt t_first)*((ta + tb)/2 lt t_last)
+  let above_a = ca gt half
+  let above_b = cb gt half
+  let crossing = abs(above_a - above_b)
+  let upper = (ca + cb + abs(ca - cb))/2
+  let share = above_a*above_b + crossing*(upper - half)/(abs(cb - ca) + 1e-12)
+  let duty = 100*mean(inside*(tb - ta)*share)/mean(inside*(tb - ta))
+  let edges = mean(inside*crossing)*length(inside)
+  let clk_high = vecmax(v(clk)[npts/2, npts - 1])
+  let clk_low = vecmin(v(clk)[npts/2, npts - 1])
+  echo "edges = $&edges"
 
-* supply current over the same periods, for the straps
-let idd = 1
-let idd_peak = 1
-meas tran idd avg i(vdd) from=$&t_first to=$&t_last
-meas tran idd_peak min i(vdd) from=$&t_first to=$&t_last
-if idd < 0
-  let idd_ua = -1e6*idd
-  let idd_peak_ua = -1e6*idd_peak
-  echo "idd_ua = $&idd_ua"
-  echo "idd_peak_ua = $&idd_peak_ua"
+  * supply current over the same periods, for the straps
+  let idd = 1
+  let idd_peak = 1
+  meas tran idd avg i(vdd) from=$&t_first to=$&t_last
+  meas tran idd_peak min i(vdd) from=$&t_first to=$&t_last
+  if idd < 0
+    let idd_ua = -1e6*idd
+    let idd_peak_ua = -1e6*idd_peak
+    echo "idd_ua = $&idd_ua"
+    echo "idd_peak_ua = $&idd_peak_ua"
+  end
+
+  * 31 to 33 crossings between the first and last rising edges (no lost or extra pulse) and a
+  * full swing
+  let good = (edges gt 30.5)*(edges lt 33.5)*(clk_high gt 1.8*half)*(clk_low lt 0.2*half)
 end
-
-* 16 periods within 1% of 1 us, 31 to 33 crossings between the first and last rising
-* edges (no lost or extra pulse) and a full swing, or no figure
-let good = (t_first gt 2e-6)*(abs(span_ns - 1000) lt 10)*(edges gt 30.5)*(edges lt 33.5)
-let good = good*(clk_high gt 1.8*half)*(clk_low lt 0.2*half)
 echo "clock_good = $&good"
 if good > 0.5
   echo "duty_pct = $&duty"

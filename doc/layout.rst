@@ -347,9 +347,11 @@ from 10 ohm, holds EN and OK high through 1 kohm and loads CLK with 50 fF. It in
 steps of 0.05 ns and takes the duty as the time above VDD/2, interpolated linearly across each
 step, between the first rising edge after 2 us and the 17th. The run gives no figure unless the
 operating point holds in within 1 mV of bias, the 16 periods span 1 us within 1%, 31 to 33
-crossings fall between the two edges and CLK swings rail to rail. At ss_cold, steps of 0.025 ns
-gave 52.235% against 52.213% (a run outside the configuration). The schematic gives 50.58% at
-tt and 51.70% at ss_cold (``signoff sim ... --schematic``).
+crossings fall between the two edges and CLK comes within 10% of each rail. The cases
+squarer_known, squarer_lost_pulse, squarer_glitch and squarer_in_off_bias in tests/ check these
+readings on a stand-in. At ss_cold, steps of 0.025 ns gave 52.235% against 52.213% (a run
+outside the configuration). The schematic gives 50.58% at tt and 51.70% at ss_cold
+(``signoff sim ... --schematic``).
 
 The figures below are from ``signoff run signoff/squarer.toml`` at commit ddeb614, which ended
 in SIGNOFF PASS.

@@ -54,6 +54,9 @@ print every figure.
 | flag_code0, flag_code31 | a code set as by `--at code=N` reaches the code pins and names the figures, and no other code runs |
 | flag_stuck_high, flag_stuck_low | a flag that never falls or never rises voids both thresholds |
 | flag_open_rf | an open feedback resistor voids every operating point, so no transient runs and no threshold is printed |
+| squarer_known | the squarer bench's duty, 40.00% from a comparator whose threshold sits 0.3 sin(pi/10) V above the sine's centre, read from interpolated crossings, and the supply current |
+| squarer_lost_pulse, squarer_glitch | a lost pulse or a pulse split in two moves the 17th rising edge off 1 us and voids the duty |
+| squarer_in_off_bias | in held 5 mV from bias at the operating point runs no transient |
 
 `python3 tests/powerdown_test.py` checks benches/powerdown_edges.py, which reads the clock's and
 the flag's edges after EN falls, on waveforms written by the test:
