@@ -353,7 +353,7 @@ readings on a stand-in. At ss_cold, steps of 0.025 ns gave 52.235% against 52.21
 outside the configuration). The schematic gives 50.58% at tt and 51.70% at ss_cold
 (``signoff sim ... --schematic``).
 
-The figures below are from ``signoff run signoff/squarer.toml`` at commit ddeb614, which ended
+The figures below are from ``signoff run signoff/squarer.toml`` at commit 47132e7, which ended
 in SIGNOFF PASS.
 
 ================================== ===========================================================
