@@ -226,8 +226,8 @@ proc vdd_rail {x0 x1 top} {
     rect nwell [expr {$x0 - 0.9}] [expr {$p_base - 0.6}] [expr {$x1 + 0.9}] [expr {$y + 0.6}]
     foreach x [list [expr {$x0 - 0.45}] [expr {$x1 + 0.45}]] {
         rect metal1 [expr {$x - 0.25}] $track_y(VDD) [expr {$x + 0.25}] $y
-        via1 $x [expr {$track_y(VDD) - 0.1}]
-        via1 $x [expr {$track_y(VDD) + 0.1}]
+        at $x $track_y(VDD) 0.26 0.6
+        sky130::via1_draw
         shape metal1 VDD [expr {$x - 0.25}] $track_y(VDD) [expr {$x + 0.25}] $y
     }
     return $y
@@ -241,8 +241,8 @@ proc vss_rail {x0 x1 bottom} {
     rect metal1 [expr {$x0 - 0.7}] [expr {$y - 0.25}] [expr {$x1 + 0.7}] [expr {$y + 0.25}]
     foreach x [list [expr {$x0 - 0.45}] [expr {$x1 + 0.45}]] {
         rect metal1 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $track_y(VSS)
-        via1 $x [expr {$track_y(VSS) - 0.1}]
-        via1 $x [expr {$track_y(VSS) + 0.1}]
+        at $x $track_y(VSS) 0.26 0.6
+        sky130::via1_draw
         shape metal1 VSS [expr {$x - 0.25}] $y [expr {$x + 0.25}] $track_y(VSS)
     }
     return $y
