@@ -353,7 +353,7 @@ readings on a stand-in. At ss_cold, steps of 0.025 ns gave 52.235% against 52.21
 outside the configuration). The schematic gives 50.58% at tt and 51.70% at ss_cold
 (``signoff sim ... --schematic``).
 
-The figures below are from ``signoff run signoff/squarer.toml`` at commit 47132e7, which ended
+The figures below are from ``signoff run signoff/squarer.toml`` at commit 7a2a21f, which ended
 in SIGNOFF PASS.
 
 ================================== ===========================================================
@@ -362,7 +362,7 @@ Check                              Result
 DRC (KLayout deck, Magic full)     no violation
 LVS                                65 devices and 6 ports match
 extracted netlist                  67 devices (the output gate's four fingers), 288
-                                   capacitors, 394.8 fF of wiring
+                                   capacitors, 394.9 fF of wiring
 duty cycle of CLK, extracted       50.36% (tt), 50.93% (ss_hot), 52.21% (ss_cold), 50.06%
                                    (ff_cold), against 45 to 55%
 ================================== ===========================================================
