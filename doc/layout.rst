@@ -310,9 +310,10 @@ Supply straps
 
 The straps are sized for the supply current averaged over the squarer bench's 16 measured
 periods. It is highest at ff, 1.98 V and 85 C, 18.7 uA (``signoff sim signoff/squarer.toml
-squarer --corner ff_cold --at temp=85``), against 11.3 uA at tt, 8.3 at ss_hot, 6.9 at ss_cold
-and 15.8 at ff_cold. Every strap carries at most this whole current. The limits are the kit's
-DC average ones at Tj = 90 C, from the sky130hd technology LEF.
+squarer --corner ff_cold --at temp=85``, at commit 7a2a21f), against 11.3 uA at tt, 8.3 at
+ss_hot, 6.9 at ss_cold and 15.9 at ff_cold in the run named below. Every strap carries at most
+this whole current. The limits are the kit's DC average ones at Tj = 90 C, from the sky130hd
+technology LEF.
 
 =================================== =========================== ============ ====================
 Strap or via stack                  Size                        Current      Limit
