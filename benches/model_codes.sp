@@ -52,7 +52,7 @@ while code < 32
   * dynamic gmin stepping, then source stepping where that ends with the reference off or
   * xi away from xo (a false state of the extracted cells at ff, -40 c; source stepping
   * alone fails at ss, -40 c). the ac analysis's own operating point takes the same path
-  save v(iref) v(xi) v(xo) @m.xcore.xamp.xm1.msky130_fd_pr__nfet_01v8[id]
+  save v(iref) v(xi) v(xo) i(v.xcore.vprobe_amp)
   option gminsteps=1
   op
   let stepped = 0
@@ -65,7 +65,7 @@ while code < 32
   end
   let vref = v(iref)
   let gap = v(xi) - v(xo)
-  let id = @m.xcore.xamp.xm1.msky130_fd_pr__nfet_01v8[id]
+  let id = i(v.xcore.vprobe_amp)
   set point = "$&code $&vref $&gap $&id $&stepped $&good"
   destroy all
 

@@ -33,6 +33,11 @@ cok osc_ok 0 10f
 * 1 a ac current into xo and out of xi, so v(xo, xi) is the terminal impedance
 iprobe xi xo dc 0 ac 1
 
+* xo to ground at 16 mhz through 1 f once rshort is altered to 1 mohm, for the amplifier's gm;
+* 1e15 ohm otherwise, and open at dc either way
+rshort xo xo_short 1e15
+cshort xo_short 0 1
+
 .control
 set num_threads=1
 let vddv = @vdd[dc]
@@ -65,6 +70,10 @@ foreach code 16 0 31
     let worst = abs(dc_mv)
     set op_worst_mv = $&worst
   end
+  if $code = 16
+    let id = i(v.xcore.vprobe_amp)
+    set id16 = $&id
+  end
   destroy $curplot
 
   ac lin 1 16meg 16meg
@@ -72,11 +81,14 @@ foreach code 16 0 31
   let x = imag(v(xo) - v(xi))
   set r_$code = $&r
   set x_$code = $&x
+  * the amplifier's transconductance with xo held at ac ground, from its drain current over
+  * xi; the drawn cell's devices cannot be named, so its current comes through vprobe_amp
   if $code = 16
-    let gm = @m.xcore.xamp.xm1.msky130_fd_pr__nfet_01v8[gm]
-    let id = @m.xcore.xamp.xm1.msky130_fd_pr__nfet_01v8[id]
+    alter rshort = 1e-3
+    ac lin 1 16meg 16meg
+    let gm = real(i(v.xcore.vprobe_amp)/v(xi))
     set gm16 = $&gm
-    set id16 = $&id
+    alter rshort = 1e15
   end
 end
 

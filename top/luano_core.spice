@@ -5,7 +5,9 @@
 xdac VDD VSS IREF IREF vbn iin CODE0 CODE1 CODE2 CODE3 CODE4 EN dac
 xmirror VDD VSS iin XO vbn gate_line gate_line cascode_bias cascode_bias cascode_gate cascode_gate EN lvmirror
 
-xamp XI XO VSS amp
+* the amplifier's drain current, read by the benches through this source
+vprobe_amp XO amp_drain 0
+xamp XI amp_drain VSS amp
 xpeak VDD VSS XI vbn peak ref EN peakdet
 xcomp VDD VSS peak ref vbn OSC_OK EN comparator
 xsquare VDD VSS XI CLK EN OSC_OK squarer
