@@ -14,8 +14,8 @@ xm5 right REF tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.
 * load with positive feedback
 xm6 left left VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low vgs keeps the pair out of triode, 32 um2 for matching
 xm7 right right VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as xm6
-xm8 left right VSS VSS sky130_fd_pr__nfet_01v8 w=18.8 l=2 nf=1 ad=5.452 as=5.452 pd=38.18 ps=38.18 $ 1.175x the diode: about 10 mV of hysteresis, three times the peak's ripple
-xm9 right left VSS VSS sky130_fd_pr__nfet_01v8 w=18.8 l=2 nf=1 ad=5.452 as=5.452 pd=38.18 ps=38.18 $ 1.175x the diode: about 10 mV of hysteresis, three times the peak's ripple
+xm8 left right VSS VSS sky130_fd_pr__nfet_01v8 w=16.8 l=2 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 $ 1.05x the diode sets the hysteresis
+xm9 right left VSS VSS sky130_fd_pr__nfet_01v8 w=16.8 l=2 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 $ 1.05x the diode sets the hysteresis
 
 * single-ended output
 xm10 stage left VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the diode current

@@ -232,7 +232,7 @@ set load [paired {E A B B A F} VSS {A left B right E stage F mirror} {A left B r
 set cross [paired {C D D C} VSS {C left D right} {C right D left}]
 set nmos_load [list \
     [mos load nfet_01v8 4 2 $load VSS] \
-    [mos cross nfet_01v8 4.7 2 $cross VSS]]
+    [mos cross nfet_01v8 4.2 2 $cross VSS]]
 
 set nmos [list \
     [mos tail_bias nfet_01v8 0.62 4 [alternating 1 VSS pbias VBN] VSS] \
