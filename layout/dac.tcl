@@ -469,6 +469,10 @@ at $left [expr {($vss_y + $bottom) / 2}] 0.17 [expr {$bottom - $vss_y}]
 sky130::subconn_draw
 sky130::mcon_draw
 
+# the spine and the array's left tap column return the whole array's current, about 0.24 mA at
+# code 31, so their metal1 is widened outward to 0.5 um
+rect metal1 [expr {$left - 0.385}] [expr {$vss_y - 0.115}] [expr {$left + 0.115}] [expr {$top + 0.06}]
+
 # ports, in the schematic's order
 proc pin {name layer x y} {
     at $x $y 0.2 0.2

@@ -22,10 +22,14 @@ proc via1 {x y} {
     around via1 $x $y 0.13 0.13
 }
 
-proc via2 {x y} {
-    around metal2 $x $y 0.25 0.25
-    around metal3 $x $y 0.25 0.25
-    around via2 $x $y 0.14 0.14
+# half width of a metal3 wire and of its via2 pads, with the cuts side by side on a 0.4 um pitch
+proc wire_half {cuts} { expr {0.25 + 0.2 * ($cuts - 1)} }
+
+proc via2 {x y {cuts 1}} {
+    set half [wire_half $cuts]
+    around metal2 $x $y $half 0.25
+    around metal3 $x $y $half 0.25
+    around via2 $x $y [expr {$half - 0.11}] 0.14
 }
 
 # generator offsets: diffusion above the ring's bottom line, gate pads below the diffusion
@@ -35,31 +39,36 @@ array set pad_high {pfet_01v8_lvt 0.205 pfet_01v8 0.205 nfet_01v8 0.16}
 
 set gap 2.0
 set left 4.0
-set pitch_wire 0.9
+set wire_space 0.4
 set verticals {}
 set used_x {}
 
+# the wires of the nets that carry the mirror's own current, about 0.23 ma at code 31, take two
+# via2 cuts at each end
+array set net_cuts {IIN 2 x 2 IOUT 2}
+
 # free slot nearest the middle of a span; every vertical runs to the channel, so no two share an x
-proc slot {x0 x1} {
-    global used_x pitch_wire
+proc slot {x0 x1 half} {
+    global used_x wire_space
     set middle [expr {($x0 + $x1) / 2.0}]
-    set reach [expr {($x1 - $x0) / 2.0 - 0.4}]
+    set reach [expr {($x1 - $x0) / 2.0 - 0.15 - $half}]
     for {set step 0} {$step <= 2 * $reach / 0.1 + 1} {incr step} {
         set x [expr {round(($middle + (($step + 1) / 2) * ($step % 2 ? 0.1 : -0.1)) * 200) / 200.0}]
         if {abs($x - $middle) > $reach + 1e-6} { continue }
         set free 1
         foreach used $used_x {
-            if {abs($used - $x) < $pitch_wire} { set free 0; break }
+            lassign $used used_at used_half
+            if {abs($used_at - $x) < $half + $used_half + $wire_space} { set free 0; break }
         }
-        if {$free} { lappend used_x $x; return $x }
+        if {$free} { lappend used_x [list $x $half]; return $x }
     }
-    error "no vertical slot between $x0 and $x1 ([lsort -real $used_x])"
+    error "no vertical slot between $x0 and $x1 ([lsort -real -index 0 $used_x])"
 }
 
 # vertical wire placed later in the span x0 to x1; one from a gate bar also needs a via1
-proc vertical {net x0 x1 y {gate 0}} {
+proc vertical {net x0 x1 y {gate 0} {cuts 1}} {
     global verticals
-    lappend verticals [list $net $x0 $x1 $y $gate]
+    lappend verticals [list $net $x0 $x1 $y $gate $cuts]
 }
 
 # place one row of devices left to right, bottom at y
@@ -98,8 +107,8 @@ proc local_nets {inst} {
 }
 
 # straps above each device, gate bar below, ring to the row's supply track
-proc draw_row {row} {
-    global diff_offset pad_low pad_high
+proc draw_row {row {supply_cuts 1}} {
+    global diff_offset pad_low pad_high net_cuts
     set top -1e9
     set tracks 0
     foreach inst $row {
@@ -124,7 +133,7 @@ proc draw_row {row} {
         foreach net [local_nets $inst] {
             set track($net) [expr {$top + 0.9 + $k * 1.0}]
             rect metal2 $x0 [expr {$track($net) - 0.25}] $edge [expr {$track($net) + 0.25}]
-            vertical $net $x0 $edge $track($net)
+            vertical $net $x0 $edge $track($net) 0 [expr {[info exists net_cuts($net)] ? $net_cuts($net) : 1}]
             incr k
         }
 
@@ -192,7 +201,7 @@ proc draw_row {row} {
     set row_left [dict get [lindex $row 0] x0]
     set row_right [dict get [lindex $row end] edge]
     rect metal2 [expr {$row_left - 0.3}] [expr {$ring_y - 0.25}] $row_right [expr {$ring_y + 0.25}]
-    vertical [dict get [lindex $row 0] ring] $row_left $row_right $ring_y
+    vertical [dict get [lindex $row 0] ring] $row_left $row_right $ring_y 0 $supply_cuts
     return [expr {$ring_y + 0.25}]
 }
 
@@ -280,9 +289,10 @@ foreach specs [list $nmos_low $nmos_high] {
 set nets {VDD VSS IIN IOUT VBN LGA LGB LVA LVB LCA LCB EN x y2 sg d4 s41 nr b d6 s61 det st st5}
 set channel [expr {$y + 0.5}]
 set y [expr {$channel + [llength $nets] * 1.0 + 2.0}]
-foreach specs [list $pmos_low $pmos_mid $pmos_top] {
+# the m1, m2 and m4 row draws about 0.47 ma at code 31, so its wire to the channel takes four cuts
+foreach specs [list $pmos_low $pmos_mid $pmos_top] cuts {4 1 1} {
     set row [place_row $specs $y VDD]
-    set end [draw_row $row]
+    set end [draw_row $row $cuts]
 
     # one well over the row and the gap below it
     set row_right [dict get [lindex $row end] edge]
@@ -296,23 +306,27 @@ foreach v $verticals {
     lappend by_span [list [expr {[lindex $v 2] - [lindex $v 1]}] {*}$v]
 }
 foreach v [lsort -real -index 0 $by_span] {
-    lassign $v span net x0 x1 y0 gate
-    set x [slot $x0 $x1]
+    lassign $v span net x0 x1 y0 gate cuts
+    set half [wire_half $cuts]
+    set x [slot $x0 $x1 $half]
     set track_y [expr {$channel + 0.5 + [lsearch -exact $nets $net] * 1.0}]
     if {$gate} { via1 $x $y0 }
-    via2 $x $y0
-    rect metal3 [expr {$x - 0.25}] $y0 [expr {$x + 0.25}] $track_y
-    via2 $x $track_y
-    lappend reach($net) $x
+    via2 $x $y0 $cuts
+    rect metal3 [expr {$x - $half}] $y0 [expr {$x + $half}] $track_y
+    via2 $x $track_y $cuts
+    lappend reach($net) [expr {$x - $half}] [expr {$x + $half}]
 }
 
 # channel tracks, port labels at the left edge
+# the VDD track carries the whole cell's supply current, so it is widened to 1 um into the space
+# below the channel
 set ports {VDD VSS IIN IOUT VBN LGA LGB LVA LVB LCA LCB EN}
 foreach net $nets {
     set track_y [expr {$channel + 0.5 + [lsearch -exact $nets $net] * 1.0}]
     set xs [lsort -real $reach($net)]
-    set track_left [expr {$net in $ports ? 0.0 : [lindex $xs 0] - 0.25}]
-    rect metal2 $track_left [expr {$track_y - 0.25}] [expr {[lindex $xs end] + 0.25}] [expr {$track_y + 0.25}]
+    set track_left [expr {$net in $ports ? 0.0 : [lindex $xs 0]}]
+    set track_low [expr {$track_y - ($net eq "VDD" ? 0.75 : 0.25)}]
+    rect metal2 $track_left $track_low [lindex $xs end] [expr {$track_y + 0.25}]
     around metal2 [expr {$track_left + 0.25}] $track_y 0.25 0.25
     label $net c metal2
     if {$net in $ports} {
