@@ -19,8 +19,9 @@ M3; the halves of M5 and M6, the start-up pull-up, Ms41, Ms61 and the three enab
 Every device keeps the generator's guard ring (N-tap in the well, P-tap elsewhere), tied to a
 supply strap along its row. Source and drain columns rise in metal1 to metal2 straps above each
 device, the gates of a device are joined by a metal1 bar below it, and each strap or bar reaches
-its net's channel track by a straight metal3 wire. The ports are labelled on metal2 at the left
-end of the channel, and the loop-break pairs stay two ports each.
+its net's channel track by a straight metal3 wire. The wires of the nets that carry the mirror's
+current are wider and land through more via2 cuts (Straps below). The ports are labelled on
+metal2 at the left end of the channel, and the loop-break pairs stay two ports each.
 
 .. image:: layout_lvmirror.png
    :width: 60%
@@ -54,9 +55,97 @@ PMOS row, in the mirror's N-well. Each has its source on VDD, its gate on EN and
 the gate line (LGB), the cascode gate (LCB) or M5's diode (b). EN is the twelfth port, labelled
 on its channel track like the others.
 
-The figures below are from ``signoff run signoff/lvmirror.toml``, whose lvmirror bench drives
-IIN from 20 to 220 uA through a high-impedance source and holds the output at 0.5 V and at
-VDD - 0.35 V.
+Straps
+~~~~~~
+
+The straps and via stacks are sized for the design currents at code 31, with the DAC at its
+220 uA full scale and Ib at 10 uA. M1 and M2 each carry Ib + IIN, 230 uA over 32 fingers, and
+M4, M5 and M6 each carry a sixteenth of it, 14.4 uA. The M1, M2 and M4 row therefore draws
+474 uA from VDD and the top PMOS row 29 uA. The middle row draws none, because its sources are
+on IIN, x, d4 and d6. A source or drain column carries only the share of its one or two
+fingers, while a row's supply strap and its wire to the VDD or VSS track carry the row's sum.
+The NMOS rows return 63 uA to VSS, 42 uA of it from the lower row.
+
+The sum was checked on the extracted cell at commit 05d03a8 by a run whose deck is not kept in
+the repository. It held the lvmirror bench's circuit at IIN = 220 uA, with the cell on a supply
+source of its own and the output at 0.5 V and at VDD - 0.35 V, and was run by ``signoff sim``
+at ff_cold with ``--at temp=85`` and at ss_hot. The cell drew 503.8 to 504.7 uA from VDD at ff
+and 85 C and 501.7 to 502.5 uA at ss_hot, against 503 uA from the design currents.
+
+The limits are the DC averages at Tj = 90 C of the kit's technology LEF (sky130_fd_sc_hd.tlef in
+the sky130hd platform of the flow). Every strap and via stack is at least four times below its
+limit. The closest are the via2 stacks of the M1, M2 and M4 row's supply and of IIN and x, at
+about a quarter of the rule.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap or via stack
+     - Size
+     - Current
+     - Load
+     - Limit
+   * - source and drain columns of M1, M2 and M3
+     - metal1 0.23 um wide, mcon along the finger, one via1 at the strap
+     - 14.4 uA
+     - 0.063 mA/um, 0.014 mA a cut
+     - 2.8 mA/um, 0.29 mA a cut
+   * - drain straps of M1 (IIN) and M2 (x), source (x) and drain (IOUT) straps of M3
+     - metal2 0.5 um wide
+     - 230 uA
+     - 0.46 mA/um
+     - 2.8 mA/um
+   * - wires of those straps to the channel
+     - metal3 0.9 um wide, two via2 at each end
+     - 230 uA
+     - 0.26 mA/um, 0.115 mA a cut
+     - 6.8 mA/um, 0.48 mA a cut
+   * - IIN, x and IOUT channel tracks
+     - metal2 0.5 um wide
+     - 230 uA
+     - 0.46 mA/um
+     - 2.8 mA/um
+   * - VDD strap of the M1, M2 and M4 row
+     - metal2 0.5 um wide
+     - 0.25 mA on either side of its wire
+     - 0.50 mA/um
+     - 2.8 mA/um
+   * - the row's wire to the VDD track
+     - metal3 1.7 um wide, four via2 at each end
+     - 474 uA
+     - 0.28 mA/um, 0.12 mA a cut
+     - 6.8 mA/um, 0.48 mA a cut
+   * - VDD channel track, to the port
+     - metal2 1.0 um wide
+     - 503 uA
+     - 0.50 mA/um
+     - 2.8 mA/um
+   * - VDD strap and wire of the top PMOS row
+     - metal2 and metal3 0.5 um wide, one via2 at each end
+     - 29 uA
+     - 0.058 mA/um, 0.029 mA a cut
+     - 2.8 mA/um, 0.48 mA a cut
+   * - VSS straps, wires and channel track of the NMOS rows
+     - metal2 and metal3 0.5 um wide, one via2 at each end
+     - 63 uA (42 uA in one row)
+     - 0.13 mA/um, 0.042 mA a cut
+     - 2.8 mA/um, 0.48 mA a cut
+   * - straps and wires of the bias branches (d4, d6, nr, b, LCA)
+     - metal2 and metal3 0.5 um wide, one via2 at each end
+     - 14.4 uA
+     - 0.029 mA/um, 0.014 mA a cut
+     - 2.8 mA/um, 0.48 mA a cut
+
+The wire of the M1, M2 and M4 row's supply lands on its strap 79.0 um from the cell's left edge,
+on a row that runs from 4.0 to 160.9 um, so neither side of the strap carries more than 0.25 mA.
+The port and channel track of IIN carry the 220 uA that the DAC sinks, and the rest of the 230
+uA feeds Ms1.
+
+The figures below are from ``signoff run signoff/lvmirror.toml`` at commit 05d03a8, whose
+lvmirror bench drives IIN from 20 to 220 uA through a high-impedance source and holds the output
+at 0.5 V and at VDD - 0.35 V. The run before the straps were sized gave the same four gain
+errors to the last printed digit. Its netlist held 277 capacitors and 2987.4 fF of wiring
+against 278 and 3000.6 fF now, and of the difference 7.9 fF is on VDD and 4.2 fF on IIN.
 
 ================================== ===========================================================
 Check                              Result
@@ -64,7 +153,7 @@ Check                              Result
 DRC (KLayout deck, Magic full)     no violation
 LVS                                41 devices and 12 ports match
 extracted netlist                  203 devices (every finger, six dummies and two resistors),
-                                   277 capacitors
+                                   278 capacitors
 gain error, extracted              0.141% (tt), 0.163% (ss_hot), 0.325% (ss_cold), 0.121%
                                    (ff_cold), against at most 1%
 ================================== ===========================================================
@@ -73,8 +162,8 @@ DAC
 ---
 
 The DAC cell is drawn by layout/dac.tcl from the kit's Magic device generators, and
-``make layout`` writes build/layout/dac.gds from it. The cell is 72.6 um wide and 99.7 um
-tall (7232 um²). Its current-source fingers fill a common-centroid array in the upper three
+``make layout`` writes build/layout/dac.gds from it. The cell is 72.7 um wide and 99.7 um
+tall (7246 um²). Its current-source fingers fill a common-centroid array in the upper three
 quarters, and the legs, inverters, bias devices and power-down devices sit below it.
 
 .. image:: layout_dac.png
@@ -169,6 +258,101 @@ edge, and then up a metal 3 track outside the n-well to the reference cascode's 
 IREF carries 7.9 fF of extracted wiring capacitance in all (build/extracted/dac.spice from
 ``make layout``).
 
+Straps
+~~~~~~
+
+The straps and via stacks are sized for the design currents at code 31. Each array finger
+carries 0.72 uA (an LSB of 200/31 uA over bit 0's nine fingers), so bit 4 carries 103 uA, the
+legs together 220 uA into IIN, and the reference and the copy 10 uA each. The array therefore
+returns 240 uA to VSS. The bias mirror draws 23 uA from VDD (10 uA each into pgate and VBN and
+3.3 uA into vcas), and the VBN and vcas diodes return 13 uA of it to the VSS tap line. At
+commit 05d03a8 the dac bench at 85 C gives a full scale of 219.59 uA at ff (``signoff sim
+signoff/dac.toml dac --corner ff_cold --at temp=85``) and 219.49 uA at ss_hot, so the design
+currents hold when hot.
+
+The array's current runs from the finger sources along the VSS lines into the tap columns at
+both sides, and from the right column along the bottom dummy row's gate tie to the left one.
+The left column and the spine below it carry all of it to the VSS port, so their metal1 is
+0.5 um wide. The limits are the same DC averages at Tj = 90 C of the sky130hd technology LEF as
+the mirror's, and every strap and via stack is at least four times below its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap or via stack
+     - Size
+     - Current
+     - Load
+     - Limit
+   * - finger source columns
+     - metal1 0.23 um wide, one mcon
+     - 0.72 uA
+     - 0.003 mA/um, 0.72 uA a cut
+     - 2.8 mA/um, 0.36 mA a cut
+   * - finger drains to their track
+     - one mcon, one via1 and one via2
+     - 0.72 uA
+     - 0.72 uA a cut
+     - 0.29 mA a cut
+   * - VSS lines between row pairs
+     - metal1 0.23 um wide
+     - 7.2 uA (ten fingers)
+     - 0.031 mA/um
+     - 2.8 mA/um
+   * - left tap column and spine
+     - metal1 0.5 um wide
+     - 240 uA
+     - 0.48 mA/um
+     - 2.8 mA/um
+   * - bottom dummy row's gate tie
+     - metal1 0.46 um wide
+     - 240 uA at most
+     - 0.52 mA/um
+     - 2.8 mA/um
+   * - group tracks in a column
+     - metal3 0.38 um wide, one via2 at the bus
+     - 20.8 uA (29 of bit 4's fingers)
+     - 0.055 mA/um, 0.021 mA a cut
+     - 6.8 mA/um, 0.48 mA a cut
+   * - group buses, switch source bars and cascode drain bars
+     - metal2 0.38 um wide
+     - 103 uA (bit 4)
+     - 0.27 mA/um
+     - 2.8 mA/um
+   * - switch risers
+     - metal3 0.38 um wide, one via2 at each end
+     - 103 uA
+     - 0.27 mA/um, 0.103 mA a cut
+     - 6.8 mA/um, 0.48 mA a cut
+   * - switch and cascode columns
+     - mcon and one via1 each
+     - 12.9 uA (two fingers)
+     - 0.013 mA a cut
+     - 0.29 mA a cut
+   * - switch to cascode links and cascode drain drops
+     - metal2 0.26 um wide
+     - 103 uA
+     - 0.40 mA/um
+     - 2.8 mA/um
+   * - IIN line under the cascodes
+     - metal2 0.38 um wide
+     - 220 uA
+     - 0.58 mA/um
+     - 2.8 mA/um
+   * - VDD tap line and the bias mirror's source columns
+     - metal1 0.23 um wide
+     - 23 uA
+     - 0.10 mA/um
+     - 2.8 mA/um
+   * - VSS tap line under the periphery
+     - metal1 0.23 um wide
+     - 13 uA
+     - 0.057 mA/um
+     - 2.8 mA/um
+
+The closest to their limits, at about a fifth, are bit 4's switch riser, whose single via2 cuts
+carry the leg's whole current, and the IIN line.
+
 Ports
 ~~~~~
 
@@ -205,8 +389,10 @@ Ports
 
 IREF and RGATE are separate ports, joined by a wire at the level above.
 
-The figures below are from ``signoff run signoff/dac.toml``, whose dac bench sweeps codes 0 to
-31 with EN high and IIN held at VDD - 0.15 V.
+The figures below are from ``signoff run signoff/dac.toml`` at commit 05d03a8, whose dac bench
+sweeps codes 0 to 31 with EN high and IIN held at VDD - 0.15 V. The run before the spine was
+widened gave the same steps and full scales to the last printed digit, with 1372.2 fF of wiring
+against 1372.4 fF now.
 
 ================================== ===========================================================
 Check                              Result
