@@ -16,7 +16,7 @@ xm5 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.
 xm6 top pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 1:1 copy into the chain
 
 * offset and follower level
-xr1 top bias VSS sky130_fd_pr__res_high_po_1p41 l=371 $ 110 mV at tt; 1.41 um wide, since the 0.35 um body moves 7% between ss and ff
+xr1 top bias VSS sky130_fd_pr__res_high_po_1p41 l=383 $ 114 mV at tt, which centres the flag between its limits; 1.41 um wide, since the 0.35 um body moves 7% between ss and ff
 * followers and their bias copies sit in isolated p-wells (deep n-well) with body on source, so the follower gain is near one
 xm7 bias bias level level sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four copies at the follower density
 xm8 bias bias level level sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four copies at the follower density
@@ -28,7 +28,10 @@ xr2 level VSS VSS sky130_fd_pr__res_high_po_0p35 l=327 $ level near 0.45 V for t
 xc4 bias VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, 6 mV peak to peak left
 
 * input coupling
-xc1 XI gate sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, 27 fF load on xi
+* the drawn gate node carries some 60 fF of wiring and device capacitance, which divided
+* 0.25 pF's signal by 19% and raised the flag's threshold 12 mV at ss_hot; the bottom plate,
+* with the larger parasitic, sits on xi
+xc1 gate XI sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.35 pF, so the follower sees about 85% of xi
 xr3 bias gate VSS sky130_fd_pr__res_high_po_0p35 l=500 $ 500 kohm, high-pass near 1.2 MHz
 
 * peak follower and hold

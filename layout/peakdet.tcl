@@ -336,12 +336,12 @@ proc resistor {name dev segments length one other} {
     set x [expr {$bx1 / 200.0 + 3.0}]
 }
 
-capacitor input_cap 11 XI gate
+capacitor input_cap 13 gate XI
 resistor coupling_res 0p35 14 35.89 bias gate
 capacitor hold_cap 38 PEAK VSS
 capacitor ref_cap 22 REF VSS
 capacitor bias_cap 22 bias VSS
-resistor bias_res 1p41 10 37.82 top bias
+resistor bias_res 1p41 10 39.04 top bias
 resistor level_res 0p35 10 33 level VSS
 
 # each resistor's ring to VSS from its bottom side
