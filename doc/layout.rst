@@ -636,7 +636,7 @@ first cut (0.25 pF), extracted     147.9 mV (tt), 169.8 (ss_hot), 164.5 (ss_cold
                                    (ff_cold)
 first cut, on the schematic        140.7 mV (tt), 161.4 (ss_hot), 156.7 (ss_cold), 119.8
                                    (ff_cold), from ``signoff sim`` with ``--schematic``
-REF at the threshold               0.538 V (tt), 0.602 (ss_hot), 0.587 (ss_cold), 0.470
+REF at the threshold               0.541 V (tt), 0.606 (ss_hot), 0.591 (ss_cold), 0.473
                                    (ff_cold)
 ================================== ===========================================================
 
