@@ -453,9 +453,19 @@ entry says otherwise.
      - Each PMOS row of the drawn mirror takes its supply current through one 0.5 um metal3
        wire and a single via2 cut.
      - medium
-     - Open: the straps of every drawn cell are sized to the kit's current-density rules when
-       the remaining blocks are drawn. It is listed in signoff/pending.
-     - None yet.
+     - Every supply strap and via stack of the six drawn cells is sized to the kit's DC
+       current-density limits at Tj = 90 C (the sky130hd technology LEF: metal1 and metal2
+       2.8 mA/um, metal3 and metal4 6.8 mA/um, mcon 0.36, via1 0.29, via2 and via3 0.48 mA a
+       cut) at its current at code 31 and 85 C, with a factor of two at least. The mirror's
+       M1, M2, M4 row (474 uA at code 31, 0.50 mA for the whole cell at ff, 85 C) now reaches
+       its channel by 1.7 um of metal3 with four via2 cuts at each end, and the DAC's VSS spine
+       is 0.5 um wide.
+     - Covered: doc/layout.rst lists each cell's straps with their current against the rule;
+       the closest are the mirror's supply and IIN cuts at about a quarter of via2's limit.
+       The mirror's gain error and the DAC's step read the same as before the change
+       (``signoff run`` of lvmirror and dac). The squarer's output-gate pull-up cuts see about
+       0.4 mA for well under a nanosecond at each CLK edge, against an average limit of
+       0.29 mA; their average is 1.6 uA.
 
 Of the lesser points, the stretch row's margin and the flow's fast Liberty corner at 1.95 V
 stand as they were. The datasheet's pin table now names the ports of the drawn cells that the
