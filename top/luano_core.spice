@@ -12,7 +12,10 @@ xpeak VDD VSS XI vbn peak ref EN peakdet
 xcomp VDD VSS peak ref vbn OSC_OK EN comparator
 xsquare VDD VSS XI CLK EN OSC_OK squarer
 
-* estimated wire loads
+* wire loads between the drawn cells, estimated from their sizes until the assembled core is
+* extracted: xi runs some 200 um from the amplifier to the detector and the squarer, xo some
+* 150 um to the mirror's output, at about 0.2 fF/um on metal2 with its neighbours, so 80 fF
+* each is kept as an upper estimate; each cell's own wiring is in its extracted netlist
 cwire_iin iin VSS 50f
 cwire_vbn vbn VSS 100f
 cwire_xi XI VSS 80f
