@@ -236,6 +236,46 @@ Layout
 Each entry is a failure met while drawing, found by signoff's DRC and LVS of the built cell
 unless said otherwise.
 
+Drawing the remaining cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**The drawn detector raised the flag by 12 mV.** With the peak detector drawn, the flag rose at
+189.0 mV at ss_hot, code 16, against 176.8 mV with its schematic, and the detector's own
+threshold read 5 to 8 mV higher at every corner. Its follower gate node carried 27.8 fF of
+wiring, and the first cut's 0.25 pF input capacitor had its bottom plate, with the larger
+parasitic, on that node, so the swing at the gates fell by some 19%. The capacitor is now 0.35
+pF with its bottom plate on XI (0.47 pF moved the fall at ff_cold down to 107.2 mV), and the
+offset resistor 383 um instead of 371, which centres the band: rise 188.0 mV at ss_hot, fall
+115.1 mV at ff_cold (flag bench, one code each, all six cells drawn).
+
+**The comparator's row first asked for 5 mV of hysteresis.** The comparator alone, with PEAK
+ramped at 0.01 mV/us through REF, gives 1.0 to 1.1 mV on the schematic and 1.56 to 1.78 mV
+drawn. The flag's wider band on the flag bench comes from the detector's and the comparator's
+lag on 5 mV/us ramps. A cross-coupled load of 1.175 times the diode gave 10 to 11.5 mV, but the
+flag then rose at 197.4 mV at ss_hot and fell at 108.8 mV at ff_cold on the first drawn
+detector, so the load stays at 1.05 and the row asks for what the flag's noise needs, 1 mV.
+
+**The benches read the amplifier's devices by name.** negres took gm and the drain current, and
+the model's code sweep the drain current, from @m.xcore.xamp.xm1. An extracted netlist
+renumbers its devices, so every run with the drawn amplifier stopped on an unknown device. The
+core now carries a 0 V source in series with the amplifier's drain, vprobe_amp, whose current
+is the drain current, and negres reads gm from it at 16 MHz with XO held at AC ground through 1
+F once a 1e15 ohm resistor is altered to 1 milliohm. On the schematic it reads 2.0231 mS, against
+2.0247 mS from the amplifier's own bench.
+
+**The planted faults of drawn cells stopped before their rows.** The faults that change the
+amplifier's width, its feedback resistor's length and the squarer's footer patched the
+schematic alone, so with the cells drawn signoff found the extraction no longer matched the
+schematic and voided the row instead of failing it. Each patch now changes the schematic and
+the layout script alike, and the fault rebuilds the layout (``make layout``), so LVS passes and
+the row sees the wrong design.
+
+**The drawn squarer drew 3.8 uA more.** The supply split at tt reads 10.48 uA for the drawn
+squarer against 6.66 uA for its schematic: the channel style puts 20 to 32 fF of wiring on each
+of its nets that switch at 16 MHz (n3 31.7 fF, clock_b 24.2, clock 21.0), about 130 fF more in
+all. The supply at code 16 is then 334.0 uA at tt against the goal of 330 uA, and the row stays
+open until the squarer's fast nets are shortened.
+
 DAC
 ~~~
 
