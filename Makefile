@@ -86,15 +86,17 @@ long: layout
 	$(PYTHON) long/compare.py build/long/df.tt.txt build/long/osc_long.tt.txt
 
 # the steady amplitude at codes 0 to 6 when slow, hot and cold and at tt, beside the flag's
-# thresholds at code 0 over 30 mismatch samples when slow, and the smallest MARGIN; outside CI
+# thresholds at code 0 over 30 mismatch samples when slow, and the smallest MARGIN; outside CI.
+# the low codes miss the amplitude row by design, so sim's status is left to margin.py, which
+# refuses a run without its figures
 margin: layout
 	@mkdir -p build/margin
 	@for corner in ss_hot ss_cold tt; do \
 		$(SIGNOFF) sim signoff/luano.toml df --corner $$corner --at code=0,1,2,3,4,5,6 -j 4 \
-			> build/margin/df_$$corner.txt 2>&1 || exit 1; done
+			> build/margin/df_$$corner.txt 2>&1; done
 	@for corner in ss_hot ss_cold; do \
 		$(SIGNOFF) sim signoff/luano.toml flag --corner $$corner --at code=0 --samples 30 -j 4 \
-			> build/margin/flag_$$corner.txt 2>&1 || exit 1; done
+			> build/margin/flag_$$corner.txt 2>&1; done
 	$(PYTHON) long/margin.py --df build/margin/df_*.txt --flag build/margin/flag_*.txt
 
 # the datasheet's supply split by block at tt, each cell on its own supply with xi driven at

@@ -37,13 +37,20 @@ def parse(paths, bench):
 
 
 def amplitudes(df_runs):
-    """corner -> {code: steady amplitude in V}; a run with no amplitude gives 0"""
+    """corner -> {code: steady amplitude in V}; a run that found no amplitude (the oscillation
+    dies) gives 0, and one that says neither is refused"""
     table = {}
     for (corner, keys, sample), figures in df_runs.items():
         code = dict(keys).get("code")
         if code is None:
             continue
-        table.setdefault(corner, {})[int(float(code))] = figures.get("amplitude_v", 0.0)
+        if "amplitude_v" in figures:
+            amplitude = figures["amplitude_v"]
+        elif figures.get("amplitude_found") == 0:
+            amplitude = 0.0
+        else:
+            raise ValueError(f"df run at {corner}, code {code}, has neither amplitude_v nor amplitude_found=0")
+        table.setdefault(corner, {})[int(float(code))] = amplitude
     return table
 
 

@@ -53,6 +53,15 @@ def main():
         checks.append(("margin_flag_without_fall", code != 0 and not figures, f"exit {code}, {figures}"))
         code, figures = run(work, df_lines(("hot",)).replace("0.17", "x"), FLAGS)
         checks.append(("margin_garbled_amplitude", code != 0 and not figures, f"exit {code}, {figures}"))
+        # code 0 at hot dies (0.10 V was below every threshold anyway), and a run that says
+        # neither is refused
+        dead = df_lines(("hot", "cold")).replace("amplitude_v=0.1,", "amplitude_found=0,", 1)
+        code, figures = run(work, dead, FLAGS)
+        checks.append(("margin_dead_code", code == 0 and figures.get("margin_with_boost") == 2
+                       and figures.get("margin_without_boost") == 3, f"exit {code}, {figures}"))
+        silent = df_lines(("hot", "cold")).replace("amplitude_v=0.1,", "", 1)
+        code, figures = run(work, silent, FLAGS)
+        checks.append(("margin_amplitude_missing", code != 0 and not figures, f"exit {code}, {figures}"))
         code, figures = run(work, "df hot code=0: amplitude_v=0.1\n", FLAGS)
         checks.append(("margin_codes_too_few", code == 0 and not figures, f"exit {code}, {figures}"))
     for name, good, detail in checks:

@@ -68,6 +68,17 @@ the flag's edges after EN falls, on waveforms written by the test:
 | powerdown_restart | after EN rises the clock restarts with full pulses (50%), with a first pulse a fifth of a period long (20%), or not at all (no figure) |
 | powerdown_bad_inputs | a missing or garbled waveform, or one where EN never falls, fails the script with no figure |
 
+`python3 tests/margin_test.py` checks long/margin.py, which reads the df runs at codes 0 to 6 and
+the flag runs over mismatch that `make margin` writes, on summary lines written by the test:
+
+| Case | What it checks |
+|---|---|
+| margin_known_hot_first, margin_known_cold_first | a search stopping where the amplitude clears the lowest fall, and the codes that then clear the highest fall (with the boost) and the highest rise (without it): margins 2 and 3, in either order of corners |
+| margin_dead_code | a df run whose oscillation died (amplitude_found=0) counts as 0 V |
+| margin_amplitude_missing | a df run with neither an amplitude nor amplitude_found=0 is refused |
+| margin_flag_without_fall, margin_garbled_amplitude | a flag run without its fall, or a garbled amplitude, is refused |
+| margin_codes_too_few | codes that never reach the level give no margin figure |
+
 `python3 tests/merge_fingers_test.py` checks layout/merge_fingers.py, which merges the parallel
 fingers of an extracted netlist, on the netlists in cases/netlists/: three fingers of one
 device, one of them drawn source first, merge into one instance with their widths and
