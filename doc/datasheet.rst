@@ -16,8 +16,8 @@ block (trim) holds the drive code, boosts it to full scale while the oscillator 
 runs the tester's drive-margin search.
 
 With the crystal of the specification (60 ohm ESR, 3 pF C0, 12 pF at each pin, pins included),
-the core presents {NEGRES} ohm or more of negative resistance at code 16 at every corner, and
-the oscillation settles at {AMP} V of XI amplitude with at most {DRIVE} uW of crystal drive.
+the core presents 483 ohm or more of negative resistance at code 16 at every corner, and
+the oscillation settles at 0.625 to 0.655 V of XI amplitude with at most 43.3 uW of crystal drive.
 
 Pins
 ----
@@ -98,13 +98,13 @@ TCLK                               20 ns period or longer
 Electrical characteristics
 --------------------------
 
-Every figure is from the clean-clone run of the project's CI (at commit e8f5ee5: ``bash .ci/run`` in a fresh clone), which runs ``signoff
-run`` on each configuration at the four corners tt (1.8 V, 27 C), ss_hot (1.6 V, 85 C, high
-resistors and capacitors), ss_cold (1.6 V, -40 C, high) and ff_cold (1.98 V, -40 C, low), unless
-the row names another run. The figure is the worst over the corners, with its corner. The
-source column says what was simulated: extracted means the mirror and the DAC from their
-extracted layouts (C only, parallel fingers merged) with the other cells as schematics,
-schematic means schematics only, and model means the real-number model.
+Every figure is from the clean-clone run of the project's CI at commit fb40eed (``bash .ci/run``
+in a fresh clone), which runs ``signoff run`` on each configuration at the four corners tt
+(1.8 V, 27 C), ss_hot (1.6 V, 85 C, high resistors and capacitors), ss_cold (1.6 V, -40 C,
+high) and ff_cold (1.98 V, -40 C, low), unless the row names another run. The figure is the
+worst over the corners, with its corner. The source column says what was simulated: extracted
+means the mirror and the DAC from their extracted layouts (C only, parallel fingers merged)
+with the other cells as schematics, and model means the real-number model.
 
 .. list-table::
    :header-rows: 1
@@ -118,37 +118,37 @@ schematic means schematics only, and model means the real-number model.
      - Bench
    * - negative resistance at 16 MHz, code 16
      - at least 300 ohm
-     - 484.1 ohm (536.5 at tt)
+     - 483.6 ohm (536.1 at tt)
      - ss_hot
      - extracted
      - negres
    * - negative resistance, code 16, slow and cold (stretch)
      - 600 ohm
-     - 601.9 ohm
+     - 601.5 ohm
      - ss_cold
      - extracted
      - negres
    * - mirror gain error, codes 0 to 31, output 0.5 V to VDD - 0.35 V
      - at most 1%
-     - 0.348%
+     - 0.331%
      - ss_cold
      - extracted
      - mirror
    * - the same at ff, 85 C, 1.6 V and 1.98 V
      - at most 1%
-     - 0.229%
+     - 0.241%
      - 1.98 V
      - extracted
      - mirror
    * - mirror output change, 0.5 V to VDD - 0.35 V, 30 mismatch samples
      - at most 1%
-     - 0.344% (0.219% at tt)
-     - ss_cold, sample 29
+     - 0.349% (0.232% at tt)
+     - ss_cold, sample 12
      - extracted
      - mirror
    * - DAC DNL at the mirror's output, 30 mismatch samples
      - under 0.5 LSB
-     - 0.042 LSB
+     - 0.043 LSB
      - tt, sample 18
      - extracted
      - dnl
@@ -166,7 +166,7 @@ schematic means schematics only, and model means the real-number model.
      - dnl
    * - steady amplitude at XI, code 16
      - 0.3 to 1.1 V
-     - 0.627 to 0.656 V
+     - 0.625 to 0.655 V
      - ss_hot
      - extracted
      - df
@@ -178,32 +178,38 @@ schematic means schematics only, and model means the real-number model.
      - df
    * - CLK duty cycle at that amplitude
      - 45 to 55%
-     - 50.16 to 51.17%
+     - 50.06 to 51.42%
      - ss_cold
      - extracted
      - df
-   * - supply current, code 16, oscillating, 50 fF on CLK
+   * - VDD current, code 16, at the steady amplitude, 50 fF on CLK (project goal)
+     - at most 330 uA
+     - 327.7 uA
+     - tt
+     - extracted
+     - df
+   * - supply current, code 16, oscillating near 0.3 V, 50 fF on CLK
      - at most 600 uA
-     - 409.5 uA
+     - 330.3 uA
      - tt
      - extracted
      - osc
    * - envelope growth of the whole oscillator from below its steady amplitude
      - at least 1%
-     - 6.9% (10.8% at tt)
-     - ff_cold
+     - 10.4% (10.7% at tt)
+     - ss_hot
      - extracted
      - osc
    * - phase margin of the mirror's and the DAC reference's loops, codes 0, 16, 31
      - at least 45 deg
-     - 66.8 deg
+     - 74.1 deg
      - ss_hot
      - extracted
      - loop
-   * - start-up, codes 0, 16, 31 and IREF with the supply
+   * - settling of every self-biased node, codes 0, 16, 31, IREF with or after the supply, EN after both
      - at most 100 us
-     - 9.30 us
-     - ss_hot
+     - 19.3 us
+     - ss_cold
      - extracted
      - startup
    * - XI amplitude where OSC_OK rises, codes 0, 16, 31
@@ -214,19 +220,67 @@ schematic means schematics only, and model means the real-number model.
      - flag
    * - XI amplitude where OSC_OK falls, codes 0, 16, 31
      - at least 100 mV
-     - 114.2 mV (114.2 to 144.5)
+     - 114.2 mV (114.2 to 144.7)
      - ff_cold
      - extracted
      - flag
+   * - OSC_OK high with XI quiet, while the supply, IREF and EN come up (project row)
+     - 0 ns
+     - 0 ns
+     - every corner
+     - extracted
+     - startup
+   * - OSC_OK or CLK high after EN rises again with XI quiet, following oscillation (project rows)
+     - 0 ns
+     - 0 ns
+     - every corner
+     - extracted
+     - startup
+   * - VDD current with EN low, IREF flowing or stopped (project row)
+     - at most 1 uA
+     - 0.0041 uA
+     - tt
+     - extracted
+     - powerdown
+   * - the same at ff, 85 C, 1.98 V (project row)
+     - at most 5 uA
+     - 0.543 uA
+     - ff, 85 C, 1.98 V
+     - extracted
+     - powerdown
+   * - EN falling to CLK's last edge (project row)
+     - at most 2 cycles
+     - 0.85 cycles
+     - ss_cold
+     - extracted
+     - powerdown
+   * - shortest CLK pulse as EN falls, and as CLK restarts (project rows)
+     - at least 40% of a period
+     - 47.4% and 46.5%
+     - ss_cold
+     - extracted
+     - powerdown
+   * - EN falling to OSC_OK falling (project row)
+     - at most 1000 ns
+     - 44.2 ns
+     - ss_hot
+     - extracted
+     - powerdown
    * - model against transistors, lowest sustaining code for 150, 300 and 600 ohm
      - within 1 code
-     - 0 codes at every corner
-     - every corner
+     - 1 code (300 ohm, -R within 0.5 ohm of the crystal's)
+     - ss_hot
+     - model, extracted
+     - model
+   * - model against df, steady amplitude at code 16 (project row)
+     - within 5%
+     - 0.26%
+     - ss_cold
      - model, extracted
      - model
    * - failed cases of the search's bench
      - 0
-     - 0 of 18
+     - 0 of 39
      - (no corner)
      - RTL, model
      - logic
@@ -238,13 +292,13 @@ schematic means schematics only, and model means the real-number model.
      - logic
    * - setup slack at the slow and fast corners, 5% derate, 20 ns TCLK
      - at least 0
-     - 4.40 ns
+     - 3.99 ns
      - slow (ss, -40 C, 1.6 V)
      - routed
      - flow
    * - hold slack at the slow and fast corners, 5% derate
      - at least 0
-     - 0.115 ns
+     - 0.028 ns
      - fast (ff, -40 C, 1.95 V)
      - routed
      - flow
@@ -254,22 +308,82 @@ schematic means schematics only, and model means the real-number model.
      - (no corner)
      - routed
      - flow
-   * - load capacitance seen by the crystal, code 16
-     - (none)
-     - 7.73 to 8.26 pF (8.05 at tt)
-     - (range)
-     - extracted
-     - negres
-   * - oscillation frequency with the bench crystal, from the reactance
-     - (none)
-     - 16.0015 to 16.0019 MHz (16.0016 at tt)
-     - (range)
-     - extracted
-     - negres
-
 
 The mirror's gain error over 30 mismatch samples, which the tester's trim absorbs, is given in
 the README with its spread.
+
+Load capacitance and frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crystal is pulled by the reactance that the core shows it. In steady oscillation the
+amplifier's large-signal transconductance has fallen until the negative resistance equals the
+ESR, and the reactance with it, so the load capacitance and the frequency are taken from the df
+bench's closed branch at the steady amplitude. The negres bench's values, at full small-signal
+gm, hold only while the oscillation starts. Frequencies are given against 16 MHz, with the
+bench crystal (series resonance 15.995 MHz) and 12 pF at each pin.
+
+======== ========================= ========================= ========================= =========================
+Corner   load capacitance, steady  frequency, steady         load capacitance,         frequency, start-up
+                                                             start-up
+======== ========================= ========================= ========================= =========================
+tt       9.266 pF                  +53.2 ppm                 8.056 pF                  +101.8 ppm
+ss_hot   9.249 pF                  +53.8 ppm                 8.269 pF                  +92.3 ppm
+ss_cold  9.274 pF                  +52.9 ppm                 7.792 pF                  +114.4 ppm
+ff_cold  9.281 pF                  +52.7 ppm                 7.740 pF                  +117.0 ppm
+======== ========================= ========================= ========================= =========================
+
+The steady figures are df's load_cap_pf and clock_error_ppm, the start-up figures negres's
+startup_load_cap_pf and startup_clock_error_ppm, both from the CI run above.
+
+Supply current by block
+~~~~~~~~~~~~~~~~~~~~~~~
+
+VDD's current at tt, code 16, with XI driven at the df bench's steady amplitude and each cell on
+a supply of its own (``make supply-split``, long/supply_split.sp, at commit bd37bdb). IREF's
+10 uA is sunk from the reference's own supply and is not in VDD's current.
+
+==================================================== ==========
+Branch                                               Current
+==================================================== ==========
+mirror input (the DAC's current drawn through M1)    122.98 uA
+mirror output (the amplifier's current)              122.85 uA
+mirror bias generator (Ib sinks, 1/16-scale replica) 45.18 uA
+DAC from VDD (bias mirror, VBN diode, cascode bias)  23.59 uA
+peak detector                                        3.45 uA
+comparator                                           4.80 uA
+squarer with 50 fF on CLK                            6.66 uA
+total from VDD                                       329.51 uA
+IREF from its own supply                             10.01 uA
+==================================================== ==========
+
+The df bench's own reading of VDD's current at tt is 327.7 uA, 1.8 uA below the split's total.
+The split drives XI from an ideal source, with each cell on its own supply.
+
+Start-up time
+~~~~~~~~~~~~~
+
+Start-up runs from EN rising, with the supply and IREF present, to OSC_OK. The bias settles in
+under 20 us (the startup bench) and the comparator holds OSC_OK low for about 7 us after it,
+but the crystal's envelope takes milliseconds, so the time is an estimate from the model's
+envelope equation, dA/dt = A (R(A) - ESR)/(2 Lm), with the model's R(A) at each corner. It is
+counted from the crystal's thermal floor (1 uV) to 200 mV of XI amplitude, the top of the flag's
+rising band, with the bench crystal (60 ohm ESR, 16.5 mH). The model's amplitude agrees with
+the df bench's within 0.26% at every corner, and its small-signal R(A) with a transistor run's
+growth rate from 5 mV at tt (doc/model.rst).
+
+======== ============ ============ ============ ============ ==========================
+Corner   boost (31)   code 16      code 5       code 3       code 1
+======== ============ ============ ============ ============ ==========================
+tt       0.61 ms      0.89 ms      1.99 ms      2.82 ms      6.10 ms
+ss_hot   0.66 ms      0.99 ms      2.29 ms      3.31 ms      never (steady 0.198 V)
+ss_cold  0.55 ms      0.79 ms      1.71 ms      2.40 ms      4.77 ms
+ff_cold  0.55 ms      0.78 ms      1.70 ms      2.38 ms      4.74 ms
+======== ============ ============ ============ ============ ==========================
+
+The figures are the model bench's startup_boost_ms and startup_codeN_ms in the CI run above.
+With the boost, OSC_OK rises at code 31's time whatever the trimmed code, and CODE then goes to
+the trimmed code after HOLD cycles of TCLK, from which the envelope settles to the trimmed
+code's own amplitude.
 
 Clock jitter
 ~~~~~~~~~~~~
@@ -286,22 +400,42 @@ crystal filters, is not in it.
 Corner           first-stage    noise at XI   jitter at 0.3 V  steady amplitude     jitter at steady
                  gain (16 MHz)  (rms)         (rms)            (df bench, CI run)   amplitude (rms)
 ================ ============== ============= ================ ==================== =====================
-tt               41.7           259 uV        8.6 ps           0.632 V              4.1 ps
-ss_hot           29.6           384 uV        12.7 ps          0.627 V              6.1 ps
-ss_cold          30.1           345 uV        11.4 ps          0.656 V              5.2 ps
-ff_cold          55.0           189 uV        6.3 ps           0.644 V              2.9 ps
+tt               20.9           696 uV        23.1 ps          0.631 V              11.0 ps
+ss_hot           13.7           1104 uV       36.6 ps          0.625 V              17.6 ps
+ss_cold          13.8           976 uV        32.4 ps          0.655 V              14.8 ps
+ff_cold          33.2           417 uV        13.8 ps          0.643 V              6.5 ps
 ================ ============== ============= ================ ==================== =====================
 
 The figures are from ``signoff sim signoff/luano.toml jitter --corner CORNER`` at each corner
-(extracted mirror and DAC), which the CI run does not run because no row judges it. The last
-column scales the 0.3 V figure by the steady amplitude of the CI run's df bench.
+at commit fb40eed (extracted mirror and DAC), which the CI run does not run because no row
+judges it. The last column scales the 0.3 V figure by the steady amplitude of the CI run's df
+bench. Against the figures at commit e8f5ee5 (8.6 ps at 0.3 V and tt, first-stage gain 41.7),
+the gain has halved and the jitter risen 2.7 times. Since then the first stage's devices went
+from 2 to 4 um long, with a power-down footer in series, to halve its crowbar current.
 
 Drive trim and test mode
 ------------------------
 
 CODE sets the drive current of the amplifier, I = 20 uA + CODE x 200/31 uA, and the negative
-resistance rises with it (curve below). After reset CODE is 16. In functional mode (TEST low)
-LOAD copies TRIM into CODE.
+resistance rises with it (curve below). After reset the trimmed code is 16. In functional mode
+(TEST low) LOAD copies TRIM into the trimmed code, and CODE is the trimmed code except during
+the start-up boost.
+
+Start-up boost
+~~~~~~~~~~~~~~
+
+In functional mode (TEST low) trim raises CODE to 31 whenever EN rises and after reset (BOOST
+high), and hands over to the trimmed code once the synchronised OSC_OK has been high for HOLD
+cycles of TCLK. A code near the lowest that sustains grows its envelope slowly (6 ms at code 1
+at tt), while code 31 reaches the flag in about 0.6 ms. If the synchronised flag falls in
+functional mode the boost starts again (a re-arm). At the third re-arm without EN cycling, a
+LOAD, TEST or reset in between, trim stays at code 31 with BOOST high, so a trimmed code that
+cannot hold the oscillation ends at full drive instead of alternating with it. HOLD = 0 turns
+the boost off. TCLK must run for the boost to hand over. doc/trim.rst gives the sequence and
+its cases.
+
+Drive-margin search
+~~~~~~~~~~~~~~~~~~~
 
 For the drive-margin search the tester raises TEST and gives START a rising edge. trim sets
 CODE to 31, waits SETTLE cycles of TCLK, and reads OSC_OK through a two-stage synchroniser.
@@ -324,6 +458,9 @@ synchroniser latency (sampling to read)         2
 START to the first read                         SETTLE + 2
 each further step                               SETTLE + 2
 START to DONE, n reads                          n (SETTLE + 2)
+EN rising to the synchronised EN (boost starts) 3 edges after the first edge that
+                                                samples EN high
+synchronised OSC_OK high to the hand-over       HOLD
 =============================================== ======================
 
 n is 32 - c, where c is the last code read: the code whose read was low, 0 when code 0 was read
@@ -370,11 +507,11 @@ The mirror and the DAC are drawn by Magic scripts from the kit's device generato
 
 .. image:: layout_lvmirror.png
 
-lvmirror, 175.7 x 163.4 um.
+lvmirror, 162.8 x 137.5 um.
 
 .. image:: layout_dac.png
 
-dac, 72.6 x 99.1 um.
+dac, 72.6 x 99.7 um.
 
 .. image:: layout_trim.png
 

@@ -7,93 +7,113 @@ cascode mirror with dynamic biasing (Cong and Geiger, "Cascode Current Mirrors w
 Input, Output and Supply Voltage Requirements", Section II and Fig. 4(c)), fed by a 5-bit
 NMOS current DAC of 20 uA plus code times 200/31 uA from a 10 uA reference. A peak detector
 and a comparator raise OSC_OK above 150 mV of XI amplitude, and a replica-biased inverter
-squares XI into CLK. Margin is shown by an AC bench at the crystal terminals and by a
-describing-function bench, not by waiting out start-up.
+squares XI into CLK. EN powers the core down to a few nA, and CLK starts and stops on whole
+pulses. Margin is shown by an AC bench at the crystal terminals and by a describing-function
+bench, not by waiting out start-up, and the start-up time comes from the model's envelope.
 
 ```
  IREF ─►┌──────────┐ IIN ┌──────────┐ IOUT           XO ──┬── crystal ──┬── XI
         │   dac    ├────►│ lvmirror ├─────────────────────┤             │
  CODE ─►│ 5 bits   │ VBN │ dyn.bias │                 ┌───┴───┐  Rf     │
  [4:0]  └──────────┘────►└──────────┘                 │  amp  ├─/\/\/───┤
-                                                      └───────┘         ├──► squarer ──► CLK
-                                                                        └──► peakdet ─► comparator ─► OSC_OK
+   ▲                                                  └───────┘         ├──► squarer ──► CLK
+   │    ┌──────────┐                                                    └──► peakdet ─► comparator ─► OSC_OK
+   └────┤   trim   │◄── OSC_OK, TCLK, tester pins                                    │
+        └──────────┘                                                                 │
+ EN ──► every cell, and trim (start-up boost)          OSC_OK ──► squarer (CLK gate) ◄┘
 ```
 
 The mirror and the DAC are drawn from the kit's Magic device generators (doc/layout.rst),
 and every row of the oscillator simulates their extracted netlists. The tester's drive-margin
-search (rtl/trim.sv, doc/trim.rst) is synthesisable SystemVerilog, checked around a
-real-number model of the oscillator (model/, doc/model.rst) and taken through the kit's stock
-OpenROAD flow (flow/, doc/flow.rst). doc/datasheet.rst is the datasheet.
+search and the functional mode's start-up boost (rtl/trim.sv, doc/trim.rst) are synthesisable
+SystemVerilog, checked around a real-number model of the oscillator (model/, doc/model.rst)
+and taken through the kit's stock OpenROAD flow (flow/, doc/flow.rst). doc/datasheet.rst is
+the datasheet.
 
 ## Results
 
-Every figure is from the clean-clone run of `bash .ci/run` at commit e8f5ee5 (`signoff run` on
+Every figure is from the clean-clone run of `bash .ci/run` at commit fb40eed (`signoff run` on
 each configuration at the locked corners: tt (1.8 V, 27 C), ss_hot (1.6 V, 85 C), ss_cold
 (1.6 V, -40 C) and ff_cold (1.98 V, -40 C)), which ended in SIGNOFF PASS for every
 configuration. The source column says what was simulated: extracted means the mirror and the
 DAC from their extracted layouts (with the parallel fingers merged, doc/layout.rst) and the
-amplifier, detector and squarer from their schematics; model means the real-number model; RTL
-and routed mean the trim logic before and after the OpenROAD flow. The worst corner is given,
-and the bench that made each figure is named.
+amplifier, detector, comparator and squarer from their schematics; model means the real-number
+model; RTL and routed mean the trim logic before and after the OpenROAD flow. The worst corner
+is given, and the bench that made each figure is named. Rows marked project are the project's
+own rows of signoff/luano.toml beyond the specification.
 
 | Row | Limit | Figure | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| negative resistance, code 16 | at least 300 ohm | 484.1 ohm (536.5 at tt) | ss_hot | extracted | negres |
-| mirror gain error, codes 0 to 31, output 0.5 V to VDD - 0.35 V | at most 1% | 0.35% | ss_cold | extracted | mirror |
-| the same at ff, 85 C, 1.6 V and 1.98 V | at most 1% | 0.23% | 1.98 V | extracted | mirror |
-| DAC DNL, 30 mismatch samples | under 0.5 LSB | 0.042 LSB | tt, sample 18 | extracted | dnl |
+| negative resistance, code 16 | at least 300 ohm | 483.6 ohm (536.1 at tt) | ss_hot | extracted | negres |
+| mirror gain error, codes 0 to 31, output 0.5 V to VDD - 0.35 V | at most 1% | 0.331% | ss_cold | extracted | mirror |
+| the same at ff, 85 C, 1.6 V and 1.98 V | at most 1% | 0.241% | 1.98 V | extracted | mirror |
+| DAC DNL, 30 mismatch samples | under 0.5 LSB | 0.043 LSB | tt, sample 18 | extracted | dnl |
 | DAC step at its own output | 6.387 to 6.516 uA | 6.421 to 6.450 uA | ff_cold | extracted | dnl |
 | DAC full scale at its own output | 217.8 to 222.2 uA | 219.03 to 220.01 uA | ff_cold | extracted | dnl |
-| steady amplitude at XI, code 16 | 0.3 to 1.1 V | 0.627 to 0.656 V | ss_hot | extracted | df |
+| steady amplitude at XI, code 16 | 0.3 to 1.1 V | 0.625 to 0.655 V | ss_hot | extracted | df |
 | crystal drive level | at most 100 uW | 43.3 uW | ss_cold | extracted | df |
-| duty cycle of CLK | 45 to 55% | 50.16 to 51.17% | ss_cold | extracted | df |
-| supply current, code 16, oscillating | at most 600 uA | 409.5 uA | tt | extracted | osc |
-| whole oscillator, typical | growth at least 1% | 10.8% | tt | extracted | osc |
-| whole oscillator, every corner | growth at least 1% | 6.9% | ff_cold | extracted | osc |
-| phase margin of the mirror's and the DAC reference's loops, codes 0, 16, 31 | at least 45 deg | 66.8 deg | ss_hot | extracted | loop |
-| start-up, codes 0, 16, 31 and the reference with the supply | at most 100 us | 9.3 us | ss_hot | extracted | startup |
-| mirror output change, 0.5 V to VDD - 0.35 V, 30 mismatch samples | at most 1% | 0.34% (0.22% at tt) | ss_cold, sample 29 | extracted | mirror |
+| duty cycle of CLK | 45 to 55% | 50.06 to 51.42% | ss_cold | extracted | df |
+| VDD current, code 16, steady amplitude (project) | at most 330 uA | 327.7 uA | tt | extracted | df |
+| supply current, code 16, oscillating | at most 600 uA | 330.3 uA | tt | extracted | osc |
+| whole oscillator, typical | growth at least 1% | 10.7% | tt | extracted | osc |
+| whole oscillator, every corner | growth at least 1% | 10.4% | ss_hot | extracted | osc |
+| phase margin of the mirror's and the DAC reference's loops, codes 0, 16, 31 | at least 45 deg | 74.1 deg | ss_hot | extracted | loop |
+| settling of the bias, codes 0, 16, 31, IREF with or after the supply, EN after both | at most 100 us | 19.3 us | ss_cold | extracted | startup |
+| mirror output change, 0.5 V to VDD - 0.35 V, 30 mismatch samples | at most 1% | 0.349% (0.232% at tt) | ss_cold, sample 12 | extracted | mirror |
 | XI amplitude where OSC_OK rises, codes 0, 16, 31 | at most 200 mV | 176.8 mV (135.2 to 176.8) | ss_hot | extracted | flag |
-| XI amplitude where OSC_OK falls, codes 0, 16, 31 | at least 100 mV | 114.2 mV (114.2 to 144.5) | ff_cold | extracted | flag |
-| model against transistors, lowest sustaining code at 150, 300 and 600 ohm | within 1 code | 0 codes at every corner | every corner | model, extracted | model |
-| failed cases of the search's self-checking bench | 0 | 0 of 18 | no corner | RTL, model | logic |
+| XI amplitude where OSC_OK falls, codes 0, 16, 31 | at least 100 mV | 114.2 mV (114.2 to 144.7) | ff_cold | extracted | flag |
+| OSC_OK or CLK high with XI quiet, at power-up and after EN low (project) | 0 ns | 0 ns | every corner | extracted | startup |
+| VDD current with EN low, IREF flowing or stopped (project) | at most 1 uA | 0.0041 uA | tt | extracted | powerdown |
+| the same at ff, 85 C, 1.98 V (project) | at most 5 uA | 0.543 uA | 85 C, 1.98 V | extracted | powerdown |
+| EN falling to CLK's last edge (project) | at most 2 cycles | 0.85 cycles | ss_cold | extracted | powerdown |
+| shortest CLK pulse as EN falls, and as CLK restarts (project) | at least 40% | 47.4% and 46.5% | ss_cold | extracted | powerdown |
+| EN falling to OSC_OK falling (project) | at most 1000 ns | 44.2 ns | ss_hot | extracted | powerdown |
+| model against transistors, lowest sustaining code at 150, 300 and 600 ohm | within 1 code | 1 code (300 ohm) | ss_hot | model, extracted | model |
+| model against df, steady amplitude at code 16 (project) | within 5% | 0.26% | ss_cold | model, extracted | model |
+| failed cases of the search's self-checking bench | 0 | 0 of 39 | no corner | RTL, model | logic |
 | outputs unknown after reset (Icarus) | 0 | 0 | no corner | RTL | logic |
-| setup slack, slow and fast Liberty corners, 5% derate, 20 ns TCLK | at least 0 | 4.40 ns | slow | routed | flow |
-| hold slack, the same | at least 0 | 0.115 ns | fast | routed | flow |
+| setup slack, slow and fast Liberty corners, 5% derate, 20 ns TCLK | at least 0 | 3.99 ns | slow | routed | flow |
+| hold slack, the same | at least 0 | 0.028 ns | fast | routed | flow |
 | routing, antenna and electrical violations | 0 | 0 | no corner | routed | flow |
-| negative resistance, slow and cold (stretch) | 600 ohm | 601.9 ohm, met | ss_cold | extracted | negres |
+| negative resistance, slow and cold (stretch) | 600 ohm | 601.5 ohm, met | ss_cold | extracted | negres |
 
-The three planted faults of this configuration are caught: the amplifier's width typed 6 um
+The five planted faults of this configuration are caught: the amplifier's width typed 6 um
 for 60 um and its feedback resistor drawn 5 um long for 500 um each take negres_mid below
-300 ohm (170.4 and 258.3 ohm at worst), and the margin added without saturation fails one case
-of the logic bench. The layout fault of the DAC (a missing via) is caught by its LVS.
+300 ohm, the margin added without saturation and a re-arm count that never locks each fail a
+case of the logic bench, and the squarer's replica footer tied on fails the power-down row.
+The layout fault of the DAC (a missing via) is caught by its LVS.
+
+The supply current at code 16 went from 408 uA (commit e8f5ee5) to 327.7 uA, by running the
+mirror's dynamic-bias generator at 1/16 scale and the squarer's first stage at half its
+crowbar current. The datasheet splits it by block and gives the start-up time with and
+without the boost, the load capacitance and frequency in steady oscillation, and the smallest
+MARGIN.
 
 The mirror's gain error over 30 mismatch samples, which the specification does not bound and
-which the tester's trim absorbs, spreads from 0.06 to 2.19% at tt (sigma 0.54%) and from 0.15
-to 2.74% at ss_cold (sigma 0.67%), almost all of it from the pair M1, M2 (mirror bench, the same
-run's samples). Over 30 mismatch samples at ss_hot the flag rises at 161.8 to 184.6 mV and falls
-at 128.2 to 155.6 mV (`signoff sim signoff/luano.toml flag --corner ss_hot --samples 30`,
-outside CI, doc/design_notes.rst).
+which the tester's trim absorbs, is in the mirror bench's samples of the same run. The flag's
+thresholds over 30 mismatch samples at code 0 are in the datasheet's MARGIN section (`make
+margin`, outside CI).
 
 The drawn cells pass their own configurations (`signoff run signoff/lvmirror.toml` and
 `signoff/dac.toml`: no DRC error, LVS matched, each with its row on the extracted netlist):
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
-| mirror alone, gain error, IIN 20 to 220 uA | at most 1% | 0.35% | ss_cold | lvmirror |
+| mirror alone, gain error, IIN 20 to 220 uA | at most 1% | 0.325% | ss_cold | lvmirror |
 | DAC alone, step, IIN held at VDD - 0.15 V | 6.387 to 6.516 uA | 6.4345 to 6.4380 uA | ss_cold | dac |
 | DAC alone, full scale | 217.8 to 222.2 uA | 219.49 to 219.61 uA | ss_cold | dac |
 
-The clean-clone run took 10 minutes 40 seconds on 8 cores and 38.2 CPU-minutes in all (user
-and system time of `bash .ci/run`, with two other simulations running on the machine). A
-second clean-clone run at commit 8c447cb, which adds only these documents, the curves and a
-line of signoff/pending, passed in 11 minutes 59 seconds and 43.4 CPU-minutes, with three
-other simulations running. Summed
-run times of the models configuration's benches, from the run folders' file times of the
-release run at 8c447cb (each run is one single-threaded process, except the flow's up to four,
-so this is wall time per run on the loaded machine): mirror 13.3 min over 66 runs, flag 12.7
-(295 s at ff_cold, its longest leg), osc 4.2, df 3.7, flow 2.4 (146 s of CPU in a lone run),
-dnl 1.7 over 34 runs, startup 1.4, model 1.1, logic 0.8, negres 0.13 and loop 0.19 minutes.
+The clean-clone run took 21 minutes 11 seconds on 8 cores and 93.2 CPU-minutes in all (user
+and system time of `bash .ci/run`), with four to six other simulations running on the machine
+(`make margin` and runs of the next issue's cells). Both are over the aim of 15 minutes and
+60 CPU-minutes, and the item stays on signoff/pending. Summed run times of the benches, from
+the run folders' file times (each run is one single-threaded process, except the flow's up to
+four, so this is wall time per run on the loaded machine): flag 25.9 min over 12 runs,
+powerdown 16.7 over 5, mirror 15.4 over 66, model 11.5 over 4, startup 9.7 over 4, df 8.4
+over 4, osc 3.8, flow 2.5, dnl 1.5 over 34, logic 1.4, lvmirror 0.3, dac 0.2, negres 0.2 and
+loop 0.2 minutes; the faults took 186 s of the luano run's wall time. The squarer's enable
+flip-flop and its gated chain switch in every bench that swings XI, and the power-down bench
+integrates by gear at a tight tolerance to read the clock's last pulses.
 
 The crossings of the specification's ranges that no locked corner covers are in
 doc/crossings.rst, and `make long` compares the df amplitude with a long run of the whole
@@ -118,6 +138,9 @@ make long       # the df amplitude against a long run of the whole oscillator, a
 make curves     # the datasheet's curves, doc/curve_*.png, from the last whole run and two runs at tt
 make model-params  # model/params_tt.txt, the model's typical parameters that the logic bench reads
 make model-unseen  # a crystal that the model was never run on, through the model and the transistors
+make model-growth  # the model's small-amplitude -R against a transistor run's growth rate from 5 mV, at tt
+make margin     # steady amplitude at codes 0 to 6 and the flag's thresholds over mismatch, the smallest MARGIN
+make supply-split  # VDD's current by block at tt, each cell on its own supply
 make flow_png   # doc/layout_trim.png from the last flow run
 ```
 
