@@ -400,8 +400,8 @@ entry says otherwise.
        its values as ``startup_load_cap_pf``, ``startup_clock_mhz`` and
        ``startup_clock_error_ppm``.
      - Covered: df_tanh expects 8.986 pF and +63.30 ppm, the two-node network at the stand-in's
-       describing function, and reads 8.980 pF. At tt df reads 9.26 pF and +53.4 ppm where
-       negres reads 8.02 pF at start-up.
+       describing function, and reads 8.980 pF. At tt df reads 9.27 pF and +53.2 ppm where
+       negres reads 8.06 pF at start-up (clean-clone run at fb40eed).
    * - F10
      - The search stops at the detector's falling threshold, so at ss_hot it can write a code
        (code 0 settles at 0.143 V) that restarts under every sample's rising threshold, and
@@ -425,7 +425,7 @@ entry says otherwise.
        from the reference's own supply; the project row supply_current_steady holds the
        former. osc keeps ``idd_ua`` for the specification's row, stated as the current near
        0.3 V of amplitude.
-     - Covered: df_tanh expects the stand-in's 150 uA and 10.008 uA. At tt df reads 327.6 uA
+     - Covered: df_tanh expects the stand-in's 150 uA and 10.008 uA. At tt df reads 327.7 uA
        and 10.01 uA. ``make supply-split`` gives the split by block.
    * - F12
      - With the feedback resistor open, negres printed -54 ohm from a failed operating point,
