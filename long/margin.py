@@ -6,6 +6,8 @@ import sys
 from pathlib import Path
 
 LINE = re.compile(r"^(?P<bench>\w+) (?P<tag>[^:]+): (?P<body>.*)$")
+MORE = re.compile(r" and \d+ more$")
+RANGE = re.compile(r"^(-?[\d.eE+-]+)\.\.(-?[\d.eE+-]+)\(sigma [\d.eE+-]+\)$")
 
 
 def parse(paths, bench):
@@ -28,8 +30,13 @@ def parse(paths, bench):
             for pair in match.group("body").split(", "):
                 if "=" in pair:
                     name, value = pair.split("=", 1)
+                    # signoff sim cuts a long line short with "and N more" after its last figure
+                    value = MORE.sub("", value.strip())
+                    spread = RANGE.match(value)
                     try:
-                        figures[name.strip()] = float(value)
+                        # a mismatch run's summary gives each figure's lowest and highest sample
+                        figures[name.strip()] = ((float(spread.group(1)), float(spread.group(2)))
+                                                 if spread else float(value))
                     except ValueError:
                         raise ValueError(f"{path}: garbled figure '{pair}'")
             runs[(corner, tuple(sorted(keys.items())), sample)] = figures
@@ -55,12 +62,15 @@ def amplitudes(df_runs):
 
 
 def thresholds(flag_runs):
-    """corner -> (lowest rise, highest rise, lowest fall, highest fall) in V over the samples"""
+    """corner -> (lowest rise, highest rise, lowest fall, highest fall, lines) in V over the
+    samples, from each sample's line or from a mismatch summary's range"""
     spread = {}
     for (corner, keys, sample), figures in flag_runs.items():
         if "flag_rise_mv" not in figures or "flag_fall_mv" not in figures:
             raise ValueError(f"flag run at {corner}, sample {sample}, has no thresholds")
-        spread.setdefault(corner, []).append((figures["flag_rise_mv"] / 1e3, figures["flag_fall_mv"] / 1e3))
+        for rise, fall in zip(*(value if isinstance(value, tuple) else (value,)
+                                for value in (figures["flag_rise_mv"], figures["flag_fall_mv"]))):
+            spread.setdefault(corner, []).append((rise / 1e3, fall / 1e3))
     return {corner: (min(r for r, f in values), max(r for r, f in values),
                      min(f for r, f in values), max(f for r, f in values), len(values))
             for corner, values in spread.items()}
@@ -106,7 +116,7 @@ def main(argv):
         print(f"{corner:8s} " + " ".join(f"{table[corner].get(c, float('nan')):7.4f}" for c in codes))
     for corner in sorted(spread):
         rise_low, rise_high, fall_low, fall_high, count = spread[corner]
-        print(f"flag at {corner}, {count} samples: rises at {1e3 * rise_low:.1f} to {1e3 * rise_high:.1f} mV, "
+        print(f"flag at {corner}, {count} values: rises at {1e3 * rise_low:.1f} to {1e3 * rise_high:.1f} mV, "
               f"falls at {1e3 * fall_low:.1f} to {1e3 * fall_high:.1f} mV")
 
     fall_low = min(values[2] for values in spread.values())

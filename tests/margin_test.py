@@ -15,7 +15,9 @@ def df_lines(order):
     for corner in order:
         for code, amplitude in enumerate(AMPLITUDES[corner]):
             # signoff prints an --at value as a float
-            lines.append(f"df {corner} code={code}.0: segments_run=12, amplitude_v={amplitude}, duty_pct=50.1")
+            # and cuts a long line short after its last figure
+            lines.append(f"df {corner} code={code}.0: segments_run=12, amplitude_v={amplitude}, "
+                         "duty_pct=50.1 and 15 more")
     return "\n".join(lines) + "\n"
 
 
@@ -53,6 +55,12 @@ def main():
         checks.append(("margin_flag_without_fall", code != 0 and not figures, f"exit {code}, {figures}"))
         code, figures = run(work, df_lines(("hot",)).replace("0.17", "x"), FLAGS)
         checks.append(("margin_garbled_amplitude", code != 0 and not figures, f"exit {code}, {figures}"))
+        # the same thresholds at hot as a mismatch run's summary, which gives each figure's range
+        summary = ("flag hot code=0.0 mismatch: flag_rise_mv=170..190(sigma 10), flag_fall_mv=130..160(sigma 15)\n"
+                   "flag cold sample 1: flag_rise_mv=180, flag_fall_mv=140\n")
+        code, figures = run(work, df_lines(("hot", "cold")), summary)
+        checks.append(("margin_mismatch_summary", code == 0 and figures.get("margin_with_boost") == 2
+                       and figures.get("margin_without_boost") == 3, f"exit {code}, {figures}"))
         # code 0 at hot dies (0.10 V was below every threshold anyway), and a run that says
         # neither is refused
         dead = df_lines(("hot", "cold")).replace("amplitude_v=0.1,", "amplitude_found=0,", 1)

@@ -74,6 +74,7 @@ the flag runs over mismatch that `make margin` writes, on summary lines written 
 | Case | What it checks |
 |---|---|
 | margin_known_hot_first, margin_known_cold_first | a search stopping where the amplitude clears the lowest fall, and the codes that then clear the highest fall (with the boost) and the highest rise (without it): margins 2 and 3, in either order of corners |
+| margin_mismatch_summary | the flag's thresholds read from a mismatch run's summary line (lowest..highest(sigma)) give the same margins |
 | margin_dead_code | a df run whose oscillation died (amplitude_found=0) counts as 0 V |
 | margin_amplitude_missing | a df run with neither an amplitude nor amplitude_found=0 is refused |
 | margin_flag_without_fall, margin_garbled_amplitude | a flag run without its fall, or a garbled amplitude, is refused |
