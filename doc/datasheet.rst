@@ -467,6 +467,40 @@ n is 32 - c, where c is the last code read: the code whose read was low, 0 when 
 high, and 31 for a FAIL. doc/trim.rst gives the search's cases and their results, and
 doc/flow.rst the timing of the routed block.
 
+Smallest MARGIN
+~~~~~~~~~~~~~~~
+
+The search stops at the lowest code whose steady amplitude stays above the detector's falling
+threshold, so without a margin the written code may settle between the flag's two thresholds:
+OSC_OK then falls after the boost hands over, or never rises when the boost is off. The table
+gives the steady amplitude at XI against code from the df bench at code 16's conditions, and
+the thresholds from the flag bench at code 0 over 30 mismatch samples (``make margin`` on the
+circuit of commit fb40eed, outside CI).
+
+======== ======== ======== ======== ======== ======== ======== ========
+Corner   code 0   code 1   code 2   code 3   code 4   code 5   code 6
+======== ======== ======== ======== ======== ======== ======== ========
+ss_hot   0.142 V  0.203 V  0.261 V  0.313 V  0.354 V  0.385 V  0.411 V
+ss_cold  0.154 V  0.212 V  0.268 V  0.323 V  0.372 V  0.405 V  0.433 V
+tt       0.149 V  0.208 V  0.265 V  0.318 V  0.359 V  0.389 V  0.416 V
+======== ======== ======== ======== ======== ======== ======== ========
+
+================ ================================ ================================
+Corner           OSC_OK rises, 30 samples         OSC_OK falls, 30 samples
+================ ================================ ================================
+ss_hot           168.5 to 185.5 mV (sigma 5.0)    134.0 to 154.6 mV (sigma 5.0)
+ss_cold          159.9 to 177.6 mV (sigma 5.2)    130.7 to 152.2 mV (sigma 5.2)
+================ ================================ ================================
+
+A search at any of these corners can stop as low as code 0 (0.142 V at ss_hot clears the
+lowest falling threshold, 130.7 mV). Code 1 settles at 0.203 V or more at every corner, above
+the highest falling threshold (154.6 mV) and above the highest rising one (185.5 mV). MARGIN = 1
+therefore keeps OSC_OK high after the hand-over, and also lets it rise at a power-up without
+the boost. The flag bench reads its thresholds on ramps of 5 mV/us, and the comparator's own
+static hysteresis is 1.0 to 1.1 mV (a bench of the comparator alone, on its schematic), so an
+envelope that decays over milliseconds meets a falling threshold between the two figures. The highest rising threshold bounds it, which is why the
+margin against it is the one to use.
+
 Curves
 ------
 

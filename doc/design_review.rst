@@ -415,8 +415,10 @@ entry says otherwise.
        datasheet gives.
      - Covered: the logic bench's cases restart_without_boost (a 100 ohm crystal whose written
        code settles at 0.145 V: OSC_OK never rises) and restart_with_boost (it rises and stays
-       high at the written code); the fault trim_rearm_unbounded. The margin run is recorded
-       in the datasheet.
+       high at the written code); the fault trim_rearm_unbounded. ``make margin`` (circuit of
+       fb40eed) gives MARGIN = 1: code 1 settles at 0.203 V or more at every corner, above the
+       highest rising threshold over 30 samples (185.5 mV at ss_hot), and the datasheet
+       records the run.
    * - F11
      - osc averaged the supply current at 0.27 to 0.30 V of amplitude, and no document said
        that IREF's 10 uA comes from its own supply.
