@@ -400,8 +400,8 @@ entry says otherwise.
        its values as ``startup_load_cap_pf``, ``startup_clock_mhz`` and
        ``startup_clock_error_ppm``.
      - Covered: df_tanh expects 8.986 pF and +63.30 ppm, the two-node network at the stand-in's
-       describing function, and reads 8.980 pF. At tt df reads 9.26 pF and +53.4 ppm where
-       negres reads 8.02 pF at start-up.
+       describing function, and reads 8.980 pF. At tt df reads 9.27 pF and +53.2 ppm where
+       negres reads 8.06 pF at start-up (clean-clone run at fb40eed).
    * - F10
      - The search stops at the detector's falling threshold, so at ss_hot it can write a code
        (code 0 settles at 0.143 V) that restarts under every sample's rising threshold, and
@@ -415,8 +415,10 @@ entry says otherwise.
        datasheet gives.
      - Covered: the logic bench's cases restart_without_boost (a 100 ohm crystal whose written
        code settles at 0.145 V: OSC_OK never rises) and restart_with_boost (it rises and stays
-       high at the written code); the fault trim_rearm_unbounded. The margin run is recorded
-       in the datasheet.
+       high at the written code); the fault trim_rearm_unbounded. ``make margin`` (circuit of
+       fb40eed) gives MARGIN = 1: code 1 settles at 0.203 V or more at every corner, above the
+       highest rising threshold over 30 samples (185.5 mV at ss_hot), and the datasheet
+       records the run.
    * - F11
      - osc averaged the supply current at 0.27 to 0.30 V of amplitude, and no document said
        that IREF's 10 uA comes from its own supply.
@@ -425,7 +427,7 @@ entry says otherwise.
        from the reference's own supply; the project row supply_current_steady holds the
        former. osc keeps ``idd_ua`` for the specification's row, stated as the current near
        0.3 V of amplitude.
-     - Covered: df_tanh expects the stand-in's 150 uA and 10.008 uA. At tt df reads 327.6 uA
+     - Covered: df_tanh expects the stand-in's 150 uA and 10.008 uA. At tt df reads 327.7 uA
        and 10.01 uA. ``make supply-split`` gives the split by block.
    * - F12
      - With the feedback resistor open, negres printed -54 ohm from a failed operating point,
