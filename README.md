@@ -23,8 +23,9 @@ bench, not by waiting out start-up, and the start-up time comes from the model's
  EN ──► every cell, and trim (start-up boost)          OSC_OK ──► squarer (CLK gate) ◄┘
 ```
 
-The mirror and the DAC are drawn from the kit's Magic device generators (doc/layout.rst),
-and every row of the oscillator simulates their extracted netlists. The tester's drive-margin
+Every leaf cell (the mirror, the DAC, the amplifier, the peak detector, the comparator and
+the squarer) is drawn from the kit's Magic device generators by a short Tcl script
+(doc/layout.rst), and every row of the oscillator simulates the six extracted netlists. The tester's drive-margin
 search and the functional mode's start-up boost (rtl/trim.sv, doc/trim.rst) are synthesisable
 SystemVerilog, checked around a real-number model of the oscillator (model/, doc/model.rst)
 and taken through the kit's stock OpenROAD flow (flow/, doc/flow.rst). doc/datasheet.rst is
@@ -150,13 +151,13 @@ make flow_png   # doc/layout_trim.png from the last flow run
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each leaf cell: lvmirror, dac, amp, peakdet, comparator, squarer |
 | top/ | luano_core.spice, the level that joins the cells and holds the wire loads between them |
-| layout/ | lvmirror.tcl, dac.tcl, peakdet.tcl and comparator.tcl, the Magic scripts that draw the mirror, the DAC, the peak detector and the comparator; merge_fingers.py, which merges the parallel fingers of their extracted netlists; png.py, which draws their pictures |
+| layout/ | lvmirror.tcl, dac.tcl, amp.tcl, peakdet.tcl, comparator.tcl and squarer.tcl, the Magic scripts that draw the six leaf cells; merge_fingers.py, which merges the parallel fingers of their extracted netlists; png.py, which draws their pictures |
 | benches/ | ngspice decks, one for each row group, and the command benches of the model and the logic |
 | rtl/ | trim.sv, the drive-margin search |
 | model/ | the real-number model, its parameter fit and its typical parameter file |
 | flow/ | the OpenROAD flow's configuration, constraints and timing script for trim |
 | long/ | the configuration of the runs kept out of CI (the long oscillator run, the mirror's output curve) |
-| signoff/ | the locked limits, the configurations of the whole oscillator, the mirror, the DAC, the peak detector and the comparator, and the open list |
+| signoff/ | the locked limits, the configuration of the whole oscillator, one configuration for each drawn cell, and the open list |
 | crossings/ | the configuration that adds the crossings of the specification's ranges to the locked corners |
 | tests/ | known-answer cases for the benches' measurements, run on stand-in cells, and the planted faults |
 | doc/ | the datasheet and its curves, the design review table, the design notes, the references of the layout, the model, the trim logic and its flow, the crossings, and the layout pictures |
