@@ -536,8 +536,10 @@ line.
 Layout
 ------
 
-The mirror and the DAC are drawn by Magic scripts from the kit's device generators
-(doc/layout.rst), and trim is placed and routed by the stock OpenROAD flow (doc/flow.rst).
+Every leaf cell is drawn by a Magic script from the kit's device generators (doc/layout.rst),
+and trim is placed and routed by the stock OpenROAD flow (doc/flow.rst). Each strap and via
+stack carries at most half of the kit's DC current-density limit at code 31 and 85 C. The
+cells are not yet assembled into one macro.
 
 .. image:: layout_lvmirror.png
 
@@ -545,7 +547,23 @@ lvmirror, 162.8 x 137.5 um.
 
 .. image:: layout_dac.png
 
-dac, 72.6 x 99.7 um.
+dac, 72.7 x 99.7 um.
+
+.. image:: layout_amp.png
+
+amp, 68.4 x 9.7 um.
+
+.. image:: layout_peakdet.png
+
+peakdet, 166.4 x 90.3 um.
+
+.. image:: layout_comparator.png
+
+comparator, 110.9 x 73.1 um.
+
+.. image:: layout_squarer.png
+
+squarer, 152.4 x 47.3 um.
 
 .. image:: layout_trim.png
 

@@ -541,7 +541,7 @@ Peak detector
 -------------
 
 The peak detector (peakdet) is drawn by layout/peakdet.tcl, and ``make layout`` writes
-build/layout/peakdet.gds. The cell is 164.4 by 89.1 um (14,650 um2). Two NMOS rows on the
+build/layout/peakdet.gds. The cell is 166.4 by 90.3 um (15,006 um2). Two NMOS rows on the
 substrate sit at the bottom: the five sink stacks, and above them the bias chain, the three
 power-down sinks and the enable inverter's NMOS. A routing channel with one metal2 track for
 each of 12 nets lies above them. Over the channel the isolated row sits in one deep n-well, and
