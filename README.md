@@ -23,98 +23,113 @@ bench, not by waiting out start-up, and the start-up time comes from the model's
  EN ──► every cell, and trim (start-up boost)          OSC_OK ──► squarer (CLK gate) ◄┘
 ```
 
-Every leaf cell (the mirror, the DAC, the amplifier, the peak detector, the comparator and
-the squarer) is drawn from the kit's Magic device generators by a short Tcl script
-(doc/layout.rst), and every row of the oscillator simulates the six extracted netlists. The tester's drive-margin
-search and the functional mode's start-up boost (rtl/trim.sv, doc/trim.rst) are synthesisable
-SystemVerilog, checked around a real-number model of the oscillator (model/, doc/model.rst)
-and taken through the kit's stock OpenROAD flow (flow/, doc/flow.rst). doc/datasheet.rst is
-the datasheet.
+Every leaf cell (the mirror, the DAC, the amplifier, the peak detector, the comparator and the
+squarer) is drawn from the kit's Magic device generators by a short Tcl script
+(doc/layout.rst), and every row of the oscillator simulates the six extracted netlists. The
+tester's drive-margin search and the functional mode's start-up boost (rtl/trim.sv,
+doc/trim.rst) are synthesisable SystemVerilog, checked around a real-number model of the
+oscillator (model/, doc/model.rst) and taken through the kit's stock OpenROAD flow (flow/,
+doc/flow.rst). doc/datasheet.rst is the datasheet.
 
 ## Results
 
-Every figure is from the clean-clone run of `bash .ci/run` at commit fb40eed (`signoff run` on
+Every figure is from the clean-clone run of `bash .ci/run` at commit 3000aba (`signoff run` on
 each configuration at the locked corners: tt (1.8 V, 27 C), ss_hot (1.6 V, 85 C), ss_cold
-(1.6 V, -40 C) and ff_cold (1.98 V, -40 C)), which ended in SIGNOFF PASS for every
-configuration. The source column says what was simulated: extracted means the mirror and the
-DAC from their extracted layouts (with the parallel fingers merged, doc/layout.rst) and the
-amplifier, detector, comparator and squarer from their schematics; model means the real-number
-model; RTL and routed mean the trim logic before and after the OpenROAD flow. The worst corner
+(1.6 V, -40 C) and ff_cold (1.98 V, -40 C)), which ended in SIGNOFF PASS for the six drawn
+cells' configurations and in SIGNOFF OPEN for luano, whose one failing row, the supply goal,
+is on signoff/pending. The source column says what was simulated: extracted means all six leaf
+cells from their extracted layouts (with the parallel fingers merged, doc/layout.rst); model
+means the real-number model; RTL and routed mean the trim logic before and after the OpenROAD flow. The worst corner
 is given, and the bench that made each figure is named. Rows marked project are the project's
 own rows of signoff/luano.toml beyond the specification.
 
 | Row | Limit | Figure | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| negative resistance, code 16 | at least 300 ohm | 483.6 ohm (536.1 at tt) | ss_hot | extracted | negres |
+| negative resistance, code 16 | at least 300 ohm | 482.5 ohm (535.0 at tt) | ss_hot | extracted | negres |
 | mirror gain error, codes 0 to 31, output 0.5 V to VDD - 0.35 V | at most 1% | 0.331% | ss_cold | extracted | mirror |
 | the same at ff, 85 C, 1.6 V and 1.98 V | at most 1% | 0.241% | 1.98 V | extracted | mirror |
 | DAC DNL, 30 mismatch samples | under 0.5 LSB | 0.043 LSB | tt, sample 18 | extracted | dnl |
 | DAC step at its own output | 6.387 to 6.516 uA | 6.421 to 6.450 uA | ff_cold | extracted | dnl |
 | DAC full scale at its own output | 217.8 to 222.2 uA | 219.03 to 220.01 uA | ff_cold | extracted | dnl |
-| steady amplitude at XI, code 16 | 0.3 to 1.1 V | 0.625 to 0.655 V | ss_hot | extracted | df |
+| steady amplitude at XI, code 16 | 0.3 to 1.1 V | 0.623 to 0.653 V | ss_hot | extracted | df |
 | crystal drive level | at most 100 uW | 43.3 uW | ss_cold | extracted | df |
-| duty cycle of CLK | 45 to 55% | 50.06 to 51.42% | ss_cold | extracted | df |
-| VDD current, code 16, steady amplitude (project) | at most 330 uA | 327.7 uA | tt | extracted | df |
-| supply current, code 16, oscillating | at most 600 uA | 330.3 uA | tt | extracted | osc |
+| duty cycle of CLK | 45 to 55% | 50.00 to 51.65% | ss_cold | extracted | df |
+| VDD current, code 16, steady amplitude (project, open) | at most 330 uA | 334.0 uA, not met | tt | extracted | df |
+| supply current, code 16, oscillating | at most 600 uA | 334.5 uA | tt | extracted | osc |
 | whole oscillator, typical | growth at least 1% | 10.7% | tt | extracted | osc |
 | whole oscillator, every corner | growth at least 1% | 10.4% | ss_hot | extracted | osc |
 | phase margin of the mirror's and the DAC reference's loops, codes 0, 16, 31 | at least 45 deg | 74.1 deg | ss_hot | extracted | loop |
-| settling of the bias, codes 0, 16, 31, IREF with or after the supply, EN after both | at most 100 us | 19.3 us | ss_cold | extracted | startup |
+| settling of the bias, codes 0, 16, 31, IREF with or after the supply, EN after both | at most 100 us | 19.7 us | ss_cold | extracted | startup |
 | mirror output change, 0.5 V to VDD - 0.35 V, 30 mismatch samples | at most 1% | 0.349% (0.232% at tt) | ss_cold, sample 12 | extracted | mirror |
-| XI amplitude where OSC_OK rises, codes 0, 16, 31 | at most 200 mV | 176.8 mV (135.2 to 176.8) | ss_hot | extracted | flag |
-| XI amplitude where OSC_OK falls, codes 0, 16, 31 | at least 100 mV | 114.2 mV (114.2 to 144.7) | ff_cold | extracted | flag |
+| XI amplitude where OSC_OK rises, codes 0, 16, 31 | at most 200 mV | 187.7 mV (142.1 to 187.7) | ss_hot | extracted | flag |
+| XI amplitude where OSC_OK falls, codes 0, 16, 31 | at least 100 mV | 114.8 mV (114.8 to 147.5) | ff_cold | extracted | flag |
 | OSC_OK or CLK high with XI quiet, at power-up and after EN low (project) | 0 ns | 0 ns | every corner | extracted | startup |
-| VDD current with EN low, IREF flowing or stopped (project) | at most 1 uA | 0.0041 uA | tt | extracted | powerdown |
+| VDD current with EN low, IREF flowing or stopped (project) | at most 1 uA | 0.0043 uA | tt | extracted | powerdown |
 | the same at ff, 85 C, 1.98 V (project) | at most 5 uA | 0.543 uA | 85 C, 1.98 V | extracted | powerdown |
-| EN falling to CLK's last edge (project) | at most 2 cycles | 0.85 cycles | ss_cold | extracted | powerdown |
-| shortest CLK pulse as EN falls, and as CLK restarts (project) | at least 40% | 47.4% and 46.5% | ss_cold | extracted | powerdown |
-| EN falling to OSC_OK falling (project) | at most 1000 ns | 44.2 ns | ss_hot | extracted | powerdown |
-| model against transistors, lowest sustaining code at 150, 300 and 600 ohm | within 1 code | 1 code (300 ohm) | ss_hot | model, extracted | model |
-| model against df, steady amplitude at code 16 (project) | within 5% | 0.26% | ss_cold | model, extracted | model |
+| EN falling to CLK's last edge (project) | at most 2 cycles | 0.92 cycles | ss_cold | extracted | powerdown |
+| shortest CLK pulse as EN falls, and as CLK restarts (project) | at least 40% | 46.8% and 45.8% | ss_cold | extracted | powerdown |
+| EN falling to OSC_OK falling (project) | at most 1000 ns | 68.6 ns | ss_hot | extracted | powerdown |
+| model against transistors, lowest sustaining code at 150, 300 and 600 ohm | within 1 code | 1 code | ss_cold | model, extracted | model |
+| model against df, steady amplitude at code 16 (project) | within 5% | 0.73% | tt | model, extracted | model |
 | failed cases of the search's self-checking bench | 0 | 0 of 39 | no corner | RTL, model | logic |
 | outputs unknown after reset (Icarus) | 0 | 0 | no corner | RTL | logic |
 | setup slack, slow and fast Liberty corners, 5% derate, 20 ns TCLK | at least 0 | 3.99 ns | slow | routed | flow |
 | hold slack, the same | at least 0 | 0.028 ns | fast | routed | flow |
 | routing, antenna and electrical violations | 0 | 0 | no corner | routed | flow |
-| negative resistance, slow and cold (stretch) | 600 ohm | 601.5 ohm, met | ss_cold | extracted | negres |
+| negative resistance, slow and cold (stretch) | 600 ohm | 600.3 ohm, met | ss_cold | extracted | negres |
 
-The five planted faults of this configuration are caught: the amplifier's width typed 6 um
-for 60 um and its feedback resistor drawn 5 um long for 500 um each take negres_mid below
-300 ohm, the margin added without saturation and a re-arm count that never locks each fail a
-case of the logic bench, and the squarer's replica footer tied on fails the power-down row.
-The layout fault of the DAC (a missing via) is caught by its LVS.
+The four planted faults of this configuration are caught: the amplifier's width typed 6 um
+for 60 um, in its schematic and its layout script alike, takes negres_mid below 300 ohm, the
+margin added without saturation and a re-arm count that never locks each fail a case of the
+logic bench, and the squarer's replica footer tied on, in both views, fails the power-down row.
+The layout faults of the DAC (a missing via) and of the amplifier (its feedback resistor drawn
+0.5 um a segment for 50 um) are caught by their LVS.
 
-The supply current at code 16 went from 408 uA (commit e8f5ee5) to 327.7 uA, by running the
-mirror's dynamic-bias generator at 1/16 scale and the squarer's first stage at half its
-crowbar current. The datasheet splits it by block and gives the start-up time with and
-without the boost, the load capacitance and frequency in steady oscillation, and the smallest
-MARGIN.
+The supply current at code 16 went from 408 uA (commit e8f5ee5) to 327.7 uA with the cells as
+schematics (commit fb40eed), by running the mirror's dynamic-bias generator at 1/16 scale and
+the squarer's first stage at half its crowbar current. With the squarer drawn it is 334.0 uA:
+the squarer's extracted wiring switches about 130 fF more at 16 MHz, and the goal of 330 uA
+stays on signoff/pending. The datasheet splits the current by block and gives the start-up
+time with and without the boost, the load capacitance and frequency in steady oscillation, and
+the smallest MARGIN.
+
+Drawing the amplifier, the detector, the comparator and the squarer cost 1.1 ohm of negative
+resistance at ss_hot (483.6 to 482.5 ohm) and 1.2 ohm at ss_cold, where the stretch row is now
+met by 0.3 ohm (600.3 ohm). The drawn detector first raised the flag's rise by 12 mV at ss_hot
+(189.0 mV); its input capacitor and offset resistor were resized (doc/design_notes.rst). Over
+30 mismatch samples at code 0 on the drawn detector, the flag falls at 106.7 to 122.1 mV at
+ff_cold (sigma 4.0 mV) and at 102.2 to 115.3 mV at the ss_passives_low crossing (sigma
+3.8 mV), and rises at 133.6 to 151.1 and 131.5 to 149.8 mV there (`signoff sim` with
+`--samples 30`, outside CI). The flag's thresholds over mismatch when slow, on the cells as
+schematics, are in the datasheet's MARGIN section.
 
 The mirror's gain error over 30 mismatch samples, which the specification does not bound and
-which the tester's trim absorbs, is in the mirror bench's samples of the same run. The flag's
-thresholds over 30 mismatch samples at code 0 are in the datasheet's MARGIN section (`make
-margin`, outside CI).
+which the tester's trim absorbs, is in the mirror bench's samples of the same run.
 
-The drawn cells pass their own configurations (`signoff run signoff/lvmirror.toml` and
-`signoff/dac.toml`: no DRC error, LVS matched, each with its row on the extracted netlist):
+The drawn cells pass their own configurations (`signoff run signoff/CELL.toml`: no DRC error,
+LVS matched, each with its row on its extracted netlist alone):
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
 | mirror alone, gain error, IIN 20 to 220 uA | at most 1% | 0.325% | ss_cold | lvmirror |
 | DAC alone, step, IIN held at VDD - 0.15 V | 6.387 to 6.516 uA | 6.4345 to 6.4380 uA | ss_cold | dac |
 | DAC alone, full scale | 217.8 to 222.2 uA | 219.49 to 219.61 uA | ss_cold | dac |
+| amplifier alone, gm at 16 MHz and 123 uA | at least 1.3 mS | 1.798 mS (2.025 at tt) | ss_hot | amp |
+| detector alone, XI amplitude where PEAK crosses REF | 100 to 200 mV | 123.5 to 168.5 mV | ss_hot | peakdet |
+| comparator alone, static hysteresis | at least 1 mV | 1.56 mV (1.72 at tt) | ff_cold | comparator |
+| squarer alone, duty at 0.3 V, 50 fF | 45 to 55% | 50.06 to 52.21% | ss_cold | squarer |
 
-The clean-clone run took 21 minutes 11 seconds on 8 cores and 93.2 CPU-minutes in all (user
-and system time of `bash .ci/run`), with four to six other simulations running on the machine
-(`make margin` and runs of the next issue's cells). Both are over the aim of 15 minutes and
-60 CPU-minutes, and the item stays on signoff/pending. Summed run times of the benches, from
-the run folders' file times (each run is one single-threaded process, except the flow's up to
-four, so this is wall time per run on the loaded machine): flag 25.9 min over 12 runs,
-powerdown 16.7 over 5, mirror 15.4 over 66, model 11.5 over 4, startup 9.7 over 4, df 8.4
-over 4, osc 3.8, flow 2.5, dnl 1.5 over 34, logic 1.4, lvmirror 0.3, dac 0.2, negres 0.2 and
-loop 0.2 minutes; the faults took 186 s of the luano run's wall time. The squarer's enable
-flip-flop and its gated chain switch in every bench that swings XI, and the power-down bench
-integrates by gear at a tight tolerance to read the clock's last pulses.
+The clean-clone run took 24 minutes 52 seconds on 8 cores and 107.8 CPU-minutes in all (user
+and system time of `bash .ci/run`), with up to seven other simulations running on the machine
+for its first 17 minutes (the flag's mismatch runs above). Both are over the aim of 15 minutes
+and 60 CPU-minutes, and the item stays on signoff/pending. Summed run times of the benches,
+from the run folders' file times (each run is one single-threaded process, except the flow's
+up to four, so this is wall time per run on the loaded machine): flag 24.3 min over 12 runs,
+df 18.4 over 4, powerdown 14.7 over 5, startup 14.4 over 4, model 13.7 over 4, mirror 13.6
+over 66, osc 10.2 over 4, dnl 2.8 over 34, flow 2.1, logic 1.4, squarer 1.3, peakdet 0.6,
+dac 0.4, negres 0.4, loop 0.4, lvmirror 0.3, comparator 0.3 and amp under 0.1 minutes; the
+faults took 181 s of the luano run's wall time. Against the run at fb40eed, df and osc took
+twice as long on the six extracted netlists.
 
 The crossings of the specification's ranges that no locked corner covers are in
 doc/crossings.rst, and `make long` compares the df amplitude with a long run of the whole
