@@ -16,8 +16,8 @@ block (trim) holds the drive code, boosts it to full scale while the oscillator 
 runs the tester's drive-margin search.
 
 With the crystal of the specification (60 ohm ESR, 3 pF C0, 12 pF at each pin, pins included),
-the core presents 483 ohm or more of negative resistance at code 16 at every corner, and
-the oscillation settles at 0.625 to 0.655 V of XI amplitude with at most 43.3 uW of crystal drive.
+the core presents 482 ohm or more of negative resistance at code 16 at every corner, and
+the oscillation settles at 0.623 to 0.653 V of XI amplitude with at most 43.3 uW of crystal drive.
 
 Pins
 ----
@@ -98,13 +98,13 @@ TCLK                               20 ns period or longer
 Electrical characteristics
 --------------------------
 
-Every figure is from the clean-clone run of the project's CI at commit fb40eed (``bash .ci/run``
+Every figure is from the clean-clone run of the project's CI at commit 3000aba (``bash .ci/run``
 in a fresh clone), which runs ``signoff run`` on each configuration at the four corners tt
 (1.8 V, 27 C), ss_hot (1.6 V, 85 C, high resistors and capacitors), ss_cold (1.6 V, -40 C,
 high) and ff_cold (1.98 V, -40 C, low), unless the row names another run. The figure is the
 worst over the corners, with its corner. The source column says what was simulated: extracted
-means the mirror and the DAC from their extracted layouts (C only, parallel fingers merged)
-with the other cells as schematics, and model means the real-number model.
+means all six leaf cells from their extracted layouts (C only, parallel fingers merged), and
+model means the real-number model.
 
 .. list-table::
    :header-rows: 1
@@ -118,13 +118,13 @@ with the other cells as schematics, and model means the real-number model.
      - Bench
    * - negative resistance at 16 MHz, code 16
      - at least 300 ohm
-     - 483.6 ohm (536.1 at tt)
+     - 482.5 ohm (535.0 at tt)
      - ss_hot
      - extracted
      - negres
    * - negative resistance, code 16, slow and cold (stretch)
      - 600 ohm
-     - 601.5 ohm
+     - 600.3 ohm
      - ss_cold
      - extracted
      - negres
@@ -166,7 +166,7 @@ with the other cells as schematics, and model means the real-number model.
      - dnl
    * - steady amplitude at XI, code 16
      - 0.3 to 1.1 V
-     - 0.625 to 0.655 V
+     - 0.623 to 0.653 V
      - ss_hot
      - extracted
      - df
@@ -178,19 +178,19 @@ with the other cells as schematics, and model means the real-number model.
      - df
    * - CLK duty cycle at that amplitude
      - 45 to 55%
-     - 50.06 to 51.42%
+     - 50.00 to 51.65%
      - ss_cold
      - extracted
      - df
    * - VDD current, code 16, at the steady amplitude, 50 fF on CLK (project goal)
      - at most 330 uA
-     - 327.7 uA
+     - 334.0 uA, not met (open)
      - tt
      - extracted
      - df
    * - supply current, code 16, oscillating near 0.3 V, 50 fF on CLK
      - at most 600 uA
-     - 330.3 uA
+     - 334.5 uA
      - tt
      - extracted
      - osc
@@ -208,19 +208,19 @@ with the other cells as schematics, and model means the real-number model.
      - loop
    * - settling of every self-biased node, codes 0, 16, 31, IREF with or after the supply, EN after both
      - at most 100 us
-     - 19.3 us
+     - 19.7 us
      - ss_cold
      - extracted
      - startup
    * - XI amplitude where OSC_OK rises, codes 0, 16, 31
      - at most 200 mV
-     - 176.8 mV (135.2 to 176.8)
+     - 187.7 mV (142.1 to 187.7)
      - ss_hot
      - extracted
      - flag
    * - XI amplitude where OSC_OK falls, codes 0, 16, 31
      - at least 100 mV
-     - 114.2 mV (114.2 to 144.7)
+     - 114.8 mV (114.8 to 147.5)
      - ff_cold
      - extracted
      - flag
@@ -238,7 +238,7 @@ with the other cells as schematics, and model means the real-number model.
      - startup
    * - VDD current with EN low, IREF flowing or stopped (project row)
      - at most 1 uA
-     - 0.0041 uA
+     - 0.0043 uA
      - tt
      - extracted
      - powerdown
@@ -250,32 +250,32 @@ with the other cells as schematics, and model means the real-number model.
      - powerdown
    * - EN falling to CLK's last edge (project row)
      - at most 2 cycles
-     - 0.85 cycles
+     - 0.92 cycles
      - ss_cold
      - extracted
      - powerdown
    * - shortest CLK pulse as EN falls, and as CLK restarts (project rows)
      - at least 40% of a period
-     - 47.4% and 46.5%
+     - 46.8% and 45.8%
      - ss_cold
      - extracted
      - powerdown
    * - EN falling to OSC_OK falling (project row)
      - at most 1000 ns
-     - 44.2 ns
+     - 68.6 ns
      - ss_hot
      - extracted
      - powerdown
    * - model against transistors, lowest sustaining code for 150, 300 and 600 ohm
      - within 1 code
-     - 1 code (300 ohm, -R within 0.5 ohm of the crystal's)
-     - ss_hot
+     - 1 code
+     - ss_cold
      - model, extracted
      - model
    * - model against df, steady amplitude at code 16 (project row)
      - within 5%
-     - 0.26%
-     - ss_cold
+     - 0.73%
+     - tt
      - model, extracted
      - model
    * - failed cases of the search's bench
@@ -326,10 +326,10 @@ bench crystal (series resonance 15.995 MHz) and 12 pF at each pin.
 Corner   load capacitance, steady  frequency, steady         load capacitance,         frequency, start-up
                                                              start-up
 ======== ========================= ========================= ========================= =========================
-tt       9.266 pF                  +53.2 ppm                 8.056 pF                  +101.8 ppm
-ss_hot   9.249 pF                  +53.8 ppm                 8.269 pF                  +92.3 ppm
-ss_cold  9.274 pF                  +52.9 ppm                 7.792 pF                  +114.4 ppm
-ff_cold  9.281 pF                  +52.7 ppm                 7.740 pF                  +117.0 ppm
+tt       9.275 pF                  +52.9 ppm                 8.074 pF                  +101.0 ppm
+ss_hot   9.262 pF                  +53.4 ppm                 8.285 pF                  +91.5 ppm
+ss_cold  9.284 pF                  +52.6 ppm                 7.810 pF                  +113.6 ppm
+ff_cold  9.292 pF                  +52.3 ppm                 7.759 pF                  +116.1 ppm
 ======== ========================= ========================= ========================= =========================
 
 The steady figures are df's load_cap_pf and clock_error_ppm, the start-up figures negres's
@@ -339,25 +339,27 @@ Supply current by block
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 VDD's current at tt, code 16, with XI driven at the df bench's steady amplitude and each cell on
-a supply of its own (``make supply-split``, long/supply_split.sp, at commit bd37bdb). IREF's
+a supply of its own (``make supply-split``, long/supply_split.sp, on the circuit of commit 3000aba). IREF's
 10 uA is sunk from the reference's own supply and is not in VDD's current.
 
 ==================================================== ==========
 Branch                                               Current
 ==================================================== ==========
-mirror input (the DAC's current drawn through M1)    122.98 uA
-mirror output (the amplifier's current)              122.85 uA
-mirror bias generator (Ib sinks, 1/16-scale replica) 45.18 uA
+mirror input (the DAC's current drawn through M1)    122.97 uA
+mirror output (the amplifier's current)              122.84 uA
+mirror bias generator (Ib sinks, 1/16-scale replica) 45.12 uA
 DAC from VDD (bias mirror, VBN diode, cascode bias)  23.59 uA
 peak detector                                        3.45 uA
-comparator                                           4.80 uA
-squarer with 50 fF on CLK                            6.66 uA
-total from VDD                                       329.51 uA
+comparator                                           4.81 uA
+squarer with 50 fF on CLK                            10.48 uA
+total from VDD                                       333.27 uA
 IREF from its own supply                             10.01 uA
 ==================================================== ==========
 
-The df bench's own reading of VDD's current at tt is 327.7 uA, 1.8 uA below the split's total.
-The split drives XI from an ideal source, with each cell on its own supply.
+The df bench's own reading of VDD's current at tt is 334.0 uA, 0.7 uA above the split's total.
+The split drives XI from an ideal source, with each cell on its own supply. The drawn squarer
+takes 3.8 uA more than its schematic (6.66 uA at commit fb40eed), from the wiring that its
+fast nets switch, and puts the total over the project's goal of 330 uA.
 
 Start-up time
 ~~~~~~~~~~~~~
@@ -368,16 +370,16 @@ but the crystal's envelope takes milliseconds, so the time is an estimate from t
 envelope equation, dA/dt = A (R(A) - ESR)/(2 Lm), with the model's R(A) at each corner. It is
 counted from the crystal's thermal floor (1 uV) to 200 mV of XI amplitude, the top of the flag's
 rising band, with the bench crystal (60 ohm ESR, 16.5 mH). The model's amplitude agrees with
-the df bench's within 0.26% at every corner, and its small-signal R(A) with a transistor run's
+the df bench's within 0.73% at every corner, and its small-signal R(A) with a transistor run's
 growth rate from 5 mV at tt (doc/model.rst).
 
 ======== ============ ============ ============ ============ ==========================
 Corner   boost (31)   code 16      code 5       code 3       code 1
 ======== ============ ============ ============ ============ ==========================
-tt       0.61 ms      0.89 ms      1.99 ms      2.82 ms      6.10 ms
-ss_hot   0.66 ms      0.99 ms      2.29 ms      3.31 ms      never (steady 0.198 V)
-ss_cold  0.55 ms      0.79 ms      1.71 ms      2.40 ms      4.77 ms
-ff_cold  0.55 ms      0.78 ms      1.70 ms      2.38 ms      4.74 ms
+tt       0.61 ms      0.89 ms      1.99 ms      2.83 ms      6.12 ms
+ss_hot   0.66 ms      0.99 ms      2.30 ms      3.33 ms      never (steady 0.198 V)
+ss_cold  0.55 ms      0.79 ms      1.72 ms      2.40 ms      4.81 ms
+ff_cold  0.55 ms      0.78 ms      1.70 ms      2.38 ms      4.72 ms
 ======== ============ ============ ============ ============ ==========================
 
 The figures are the model bench's startup_boost_ms and startup_codeN_ms in the CI run above.
@@ -408,8 +410,8 @@ ff_cold          33.2           417 uV        13.8 ps          0.643 V          
 
 The figures are from ``signoff sim signoff/luano.toml jitter --corner CORNER`` at each corner
 at commit fb40eed (extracted mirror and DAC), which the CI run does not run because no row
-judges it. The last column scales the 0.3 V figure by the steady amplitude of the CI run's df
-bench. Against the figures at commit e8f5ee5 (8.6 ps at 0.3 V and tt, first-stage gain 41.7),
+judges it. The last column scales the 0.3 V figure by the steady amplitude of the df bench in
+the clean-clone run at fb40eed. Against the figures at commit e8f5ee5 (8.6 ps at 0.3 V and tt, first-stage gain 41.7),
 the gain has halved and the jitter risen 2.7 times. Since then the first stage's devices went
 from 2 to 4 um long, with a power-down footer in series, to halve its crowbar current.
 
@@ -500,6 +502,11 @@ the boost. The flag bench reads its thresholds on ramps of 5 mV/us, and the comp
 static hysteresis is 1.0 to 1.1 mV (a bench of the comparator alone, on its schematic), so an
 envelope that decays over milliseconds meets a falling threshold between the two figures. The highest rising threshold bounds it, which is why the
 margin against it is the one to use.
+
+These thresholds are from the detector's schematic. On the drawn detector (clean-clone run at
+3000aba) the nominal rise at ss_hot is 187.7 mV, 11 mV above the schematic's, and its spread
+over mismatch when slow has not been run again: code 1's 0.203 V at ss_hot keeps 15 mV over
+that nominal rise, about three times the 5 mV sigma seen on the schematic.
 
 Curves
 ------
