@@ -273,8 +273,10 @@ the row sees the wrong design.
 **The drawn squarer drew 3.8 uA more.** The supply split at tt reads 10.48 uA for the drawn
 squarer against 6.66 uA for its schematic: the channel style puts 20 to 32 fF of wiring on each
 of its nets that switch at 16 MHz (n3 31.7 fF, clock_b 24.2, clock 21.0), about 130 fF more in
-all. The supply at code 16 is then 334.0 uA at tt against the goal of 330 uA, and the row stays
-open until the squarer's fast nets are shortened.
+all. The supply at code 16 is then 334.0 uA at tt against the goal of 330 uA. The squarer's own
+bench at 0.3 V reads 11.27 uA drawn against 7.43 uA on the schematic. Its first stage and
+replica at 8 um instead of 4 saved 2.0 uA at tt on the schematic, but moved the duty at ss_cold
+to 54.6% against 55%, and were not kept. The row stays open until the fast nets are shortened.
 
 DAC
 ~~~
