@@ -56,6 +56,10 @@ print every figure.
 | flag_open_rf | an open feedback resistor voids every operating point, so no transient runs and no threshold is printed |
 | amp_known | the amp bench's gm (less 1/Rf), drain and XI levels, gate-drain and input capacitance against an ideal 2 mS transconductance with 50 and 100 fF |
 | amp_drain_low, amp_open_rf, amp_cells_rf_open | a drain below 0.2 V, or XI's DC away from XO's with the feedback resistor left open (on a stand-in and on the project's own amplifier), voids gm |
+| peakdet_known | the peakdet bench's threshold on an ideal peak follower whose ref sits 150 mV over its gate's level (150.0 to 150.55 mV from the ramp's step, the droop and the 1 ns sampling of the crest), its ref and supply current |
+| peakdet_never_crosses | a ref that the 230 mV ramp never reaches gives no threshold |
+| comparator_known | the comparator bench's thresholds and hysteresis on an ideal Schmitt trigger of 4 mV (+2, -2 and 4 mV) and its supply current |
+| comparator_stuck_low | a flag that never rises gives no thresholds |
 | squarer_known | the squarer bench's duty, 40.00% from a comparator whose threshold sits 0.3 sin(pi/10) V above the sine's centre, read from interpolated crossings, and the supply current |
 | squarer_lost_pulse, squarer_glitch | a lost pulse or a pulse split in two moves the 17th rising edge off 1 us and voids the duty |
 | squarer_in_off_bias | in held 5 mV from bias at the operating point runs no transient |
