@@ -77,6 +77,9 @@ dac, lvmirror,  VBN                          the bias line from the DAC's 3.1/4 
 peakdet,
 comparator
 every cell      EN                           the enable pin
+amp, lvmirror   XO and IOUT                  XO, through the core's 0 V source vprobe_amp,
+                                             whose current the benches read as the
+                                             amplifier's drain current; join them directly
 =============== ============================ ================================================
 
 Operating conditions
