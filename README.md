@@ -33,15 +33,15 @@ doc/flow.rst). doc/datasheet.rst is the datasheet.
 
 ## Results
 
-Every figure is from the clean-clone run of `bash .ci/run` at commit 3000aba (`signoff run` on
-each configuration at the locked corners: tt (1.8 V, 27 C), ss_hot (1.6 V, 85 C), ss_cold
-(1.6 V, -40 C) and ff_cold (1.98 V, -40 C)), which ended in SIGNOFF PASS for the six drawn
-cells' configurations and in SIGNOFF OPEN for luano, whose one failing row, the supply goal,
-is on signoff/pending. The source column says what was simulated: extracted means all six leaf
-cells from their extracted layouts (with the parallel fingers merged, doc/layout.rst); model
-means the real-number model; RTL and routed mean the trim logic before and after the OpenROAD flow. The worst corner
-is given, and the bench that made each figure is named. Rows marked project are the project's
-own rows of signoff/luano.toml beyond the specification.
+Every figure is from the clean-clone run of `bash .ci/run` at commit b4e8f29 (`signoff run` on
+each configuration at the locked corners: tt (1.8 V, 27 C), ss_hot (1.6 V, 85 C), ss_cold (1.6
+V, -40 C) and ff_cold (1.98 V, -40 C)), which ended in SIGNOFF PASS for the six drawn cells'
+configurations and in SIGNOFF OPEN for luano, whose one failing row, the supply goal, is on
+signoff/pending. The source column says what was simulated: extracted means all six leaf cells
+from their extracted layouts (with the parallel fingers merged, doc/layout.rst); model means
+the real-number model; RTL and routed mean the trim logic before and after the OpenROAD flow.
+The worst corner is given, and the bench that made each figure is named. Rows marked project
+are the project's own rows of signoff/luano.toml beyond the specification.
 
 | Row | Limit | Figure | Worst at | Source | Bench |
 |---|---|---|---|---|---|
@@ -119,17 +119,16 @@ LVS matched, each with its row on its extracted netlist alone):
 | comparator alone, static hysteresis | at least 1 mV | 1.56 mV (1.72 at tt) | ff_cold | comparator |
 | squarer alone, duty at 0.3 V, 50 fF | 45 to 55% | 50.06 to 52.21% | ss_cold | squarer |
 
-The clean-clone run took 24 minutes 52 seconds on 8 cores and 107.8 CPU-minutes in all (user
-and system time of `bash .ci/run`), with up to seven other simulations running on the machine
-for its first 17 minutes (the flag's mismatch runs above). Both are over the aim of 15 minutes
-and 60 CPU-minutes, and the item stays on signoff/pending. Summed run times of the benches,
-from the run folders' file times (each run is one single-threaded process, except the flow's
-up to four, so this is wall time per run on the loaded machine): flag 24.3 min over 12 runs,
-df 18.4 over 4, powerdown 14.7 over 5, startup 14.4 over 4, model 13.7 over 4, mirror 13.6
-over 66, osc 10.2 over 4, dnl 2.8 over 34, flow 2.1, logic 1.4, squarer 1.3, peakdet 0.6,
-dac 0.4, negres 0.4, loop 0.4, lvmirror 0.3, comparator 0.3 and amp under 0.1 minutes; the
-faults took 181 s of the luano run's wall time. Against the run at fb40eed, df and osc took
-twice as long on the six extracted netlists.
+The clean-clone run took 21 minutes 44 seconds on 8 cores, with nothing else running, and
+105.7 CPU-minutes in all (user and system time of `bash .ci/run`). Both are over the aim of
+15 minutes and 60 CPU-minutes, and the item stays on signoff/pending. Summed run times of the
+benches, from the run folders' file times (each run is one single-threaded process, except the
+flow's up to four): flag 24.3 min over 12 runs, powerdown 14.2 over 5, mirror 13.1 over 66,
+model 11.8 over 4, startup 9.8 over 4, df 8.7 over 4, osc 4.1 over 4, flow 2.1, squarer 1.5,
+logic 1.4, dnl 1.4 over 34, peakdet 0.7, lvmirror 0.4, and dac, negres, loop, comparator and
+amp 0.2 minutes or less each; the faults took 183 s of the luano run's wall time. An earlier
+clean-clone run at 3000aba, with the same figures, took 24 minutes 52 seconds and 107.8
+CPU-minutes with up to seven other simulations on the machine.
 
 The crossings of the specification's ranges that no locked corner covers are in
 doc/crossings.rst, and `make long` compares the df amplitude with a long run of the whole
