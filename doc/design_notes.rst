@@ -276,7 +276,12 @@ of its nets that switch at 16 MHz (n3 31.7 fF, clock_b 24.2, clock 21.0), about 
 all. The supply at code 16 is then 334.0 uA at tt against the goal of 330 uA. The squarer's own
 bench at 0.3 V reads 11.27 uA drawn against 7.43 uA on the schematic. Its first stage and
 replica at 8 um instead of 4 saved 2.0 uA at tt on the schematic, but moved the duty at ss_cold
-to 54.6% against 55%, and were not kept. The row stays open until the fast nets are shortened.
+to 54.6% against 55%, and were not kept. At 6 um they saved 1.34 uA with 53.1% at ss_cold,
+short of the 4 uA needed. Cutting the comparator's bias branch from 2 to 0.5 uA (its VBN copy
+16 um long, its diode a quarter of the tail's width) saved 2.1 uA at ss_hot, but left 0.04 mV
+of hysteresis there and no thresholds at the other corners, so the tail's mirror needs its own
+design before such a cut. Each was run on the cell's own bench with its schematic. The row
+stays open until the squarer's fast nets are shortened in its layout.
 
 DAC
 ~~~
