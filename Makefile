@@ -44,7 +44,7 @@ cases:
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/extracted/%_merged.spice)
 
 # magic stays at its prompt after a script error, so stdin is closed and the gds is checked
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
