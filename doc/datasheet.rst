@@ -101,7 +101,7 @@ TCLK                               20 ns period or longer
 Electrical characteristics
 --------------------------
 
-Every figure is from the clean-clone run of the project's CI at commit b4e8f29 (``bash .ci/run``
+Every figure is from the clean-clone run of the project's CI at commit 15e1648 (``bash .ci/run``
 in a fresh clone), which runs ``signoff run`` on each configuration at the four corners tt
 (1.8 V, 27 C), ss_hot (1.6 V, 85 C, high resistors and capacitors), ss_cold (1.6 V, -40 C,
 high) and ff_cold (1.98 V, -40 C, low), unless the row names another run. The figure is the
@@ -342,7 +342,7 @@ Supply current by block
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 VDD's current at tt, code 16, with XI driven at the df bench's steady amplitude and each cell on
-a supply of its own (``make supply-split``, long/supply_split.sp, on the circuit of commit b4e8f29). IREF's
+a supply of its own (``make supply-split``, long/supply_split.sp, on the circuit of commit 15e1648). IREF's
 10 uA is sunk from the reference's own supply and is not in VDD's current.
 
 ==================================================== ==========
@@ -507,7 +507,7 @@ envelope that decays over milliseconds meets a falling threshold between the two
 margin against it is the one to use.
 
 These thresholds are from the detector's schematic. On the drawn detector (clean-clone run at
-b4e8f29) the nominal rise at ss_hot is 187.7 mV, 11 mV above the schematic's, and its spread
+15e1648) the nominal rise at ss_hot is 187.7 mV, 11 mV above the schematic's, and its spread
 over mismatch when slow has not been run again: code 1's 0.203 V at ss_hot keeps 15 mV over
 that nominal rise, about three times the 5 mV sigma seen on the schematic.
 

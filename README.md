@@ -33,7 +33,7 @@ doc/flow.rst). doc/datasheet.rst is the datasheet.
 
 ## Results
 
-Every figure is from the clean-clone run of `bash .ci/run` at commit b4e8f29 (`signoff run` on
+Every figure is from the clean-clone run of `bash .ci/run` at commit 15e1648 (`signoff run` on
 each configuration at the locked corners: tt (1.8 V, 27 C), ss_hot (1.6 V, 85 C), ss_cold (1.6
 V, -40 C) and ff_cold (1.98 V, -40 C)), which ended in SIGNOFF PASS for the six drawn cells'
 configurations and in SIGNOFF OPEN for luano, whose one failing row, the supply goal, is on
@@ -119,16 +119,16 @@ LVS matched, each with its row on its extracted netlist alone):
 | comparator alone, static hysteresis | at least 1 mV | 1.56 mV (1.72 at tt) | ff_cold | comparator |
 | squarer alone, duty at 0.3 V, 50 fF | 45 to 55% | 50.06 to 52.21% | ss_cold | squarer |
 
-The clean-clone run took 21 minutes 44 seconds on 8 cores, with nothing else running, and
-105.7 CPU-minutes in all (user and system time of `bash .ci/run`). Both are over the aim of
+The clean-clone run took 23 minutes 8 seconds on 8 cores, with nothing else running, and
+110.2 CPU-minutes in all (user and system time of `bash .ci/run`). Both are over the aim of
 15 minutes and 60 CPU-minutes, and the item stays on signoff/pending. Summed run times of the
 benches, from the run folders' file times (each run is one single-threaded process, except the
-flow's up to four): flag 24.3 min over 12 runs, powerdown 14.2 over 5, mirror 13.1 over 66,
-model 11.8 over 4, startup 9.8 over 4, df 8.7 over 4, osc 4.1 over 4, flow 2.1, squarer 1.5,
-logic 1.4, dnl 1.4 over 34, peakdet 0.7, lvmirror 0.4, and dac, negres, loop, comparator and
-amp 0.2 minutes or less each; the faults took 183 s of the luano run's wall time. An earlier
-clean-clone run at 3000aba, with the same figures, took 24 minutes 52 seconds and 107.8
-CPU-minutes with up to seven other simulations on the machine.
+flow's up to four): flag 25.7 min over 12 runs, powerdown 15.9 over 5, mirror 12.6 over 66,
+model 11.7 over 4, startup 9.8 over 4, df 9.3 over 4, osc 4.4 over 4, flow 1.9, squarer 1.6,
+dnl 1.4 over 34, logic 1.3, peakdet 0.8, and lvmirror, dac, negres, loop, comparator and amp
+0.3 minutes or less each; the faults took 198 s of the luano run's wall time. Earlier
+clean-clone runs with the same figures took 21 minutes 44 seconds and 105.7 CPU-minutes alone
+(b4e8f29), and 24 minutes 52 seconds and 107.8 CPU-minutes beside other simulations (3000aba).
 
 The crossings of the specification's ranges that no locked corner covers are in
 doc/crossings.rst, and `make long` compares the df amplitude with a long run of the whole
