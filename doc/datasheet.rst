@@ -403,20 +403,21 @@ crystal filters, is not in it.
 
 ================ ============== ============= ================ ==================== =====================
 Corner           first-stage    noise at XI   jitter at 0.3 V  steady amplitude     jitter at steady
-                 gain (16 MHz)  (rms)         (rms)            (df bench, CI run)   amplitude (rms)
+                 gain (16 MHz)  (rms)         (rms)            (df bench)           amplitude (rms)
 ================ ============== ============= ================ ==================== =====================
-tt               20.9           696 uV        23.1 ps          0.631 V              11.0 ps
-ss_hot           13.7           1104 uV       36.6 ps          0.625 V              17.6 ps
-ss_cold          13.8           976 uV        32.4 ps          0.655 V              14.8 ps
-ff_cold          33.2           417 uV        13.8 ps          0.643 V              6.5 ps
+tt               6.74           1707 uV       56.6 ps          0.628 V              27.0 ps
+ss_hot           4.72           2371 uV       78.6 ps          0.623 V              37.8 ps
+ss_cold          4.92           1977 uV       65.6 ps          0.653 V              30.1 ps
+ff_cold          10.0           1191 uV       39.5 ps          0.640 V              18.5 ps
 ================ ============== ============= ================ ==================== =====================
 
 The figures are from ``signoff sim signoff/luano.toml jitter --corner CORNER`` at each corner
-at commit fb40eed (extracted mirror and DAC), which the CI run does not run because no row
-judges it. The last column scales the 0.3 V figure by the steady amplitude of the df bench in
-the clean-clone run at fb40eed. Against the figures at commit e8f5ee5 (8.6 ps at 0.3 V and tt, first-stage gain 41.7),
-the gain has halved and the jitter risen 2.7 times. Since then the first stage's devices went
-from 2 to 4 um long, with a power-down footer in series, to halve its crowbar current.
+at commit c8f29ba, with all six cells extracted. CI does not run this bench, because no row
+judges it. The last column scales the 0.3 V figure by the steady amplitude that
+``signoff sim signoff/luano.toml df --corner CORNER`` gives at the same commit. The drawn
+squarer's wiring sets the first stage's gain. Its extraction puts about 12 fF on the first
+stage's output, 2.3 fF of it to the second stage's output, and the same bench at tt with the
+squarer's schematic in place of its extraction gives a gain of 20.9 and 23.1 ps at 0.3 V.
 
 Drive trim and test mode
 ------------------------

@@ -468,6 +468,12 @@ entry says otherwise.
        (``signoff run`` of lvmirror and dac). The squarer's output-gate pull-up cuts see about
        0.4 mA for well under a nanosecond at each CLK edge, against an average limit of
        0.29 mA; their average is 1.6 uA.
+   * - F15
+     - The datasheet's jitter table came from the squarer's schematic, whose first-stage gain
+       the drawn wiring cuts threefold.
+     - low
+     - The table is now from the six extracted cells.
+     - Not in CI (no row judges it). The datasheet names the run.
 
 Of the lesser points, the stretch row's margin and the flow's fast Liberty corner at 1.95 V
 stand as they were. The datasheet's pin table now names the ports of the drawn cells that the
