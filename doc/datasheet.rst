@@ -414,10 +414,7 @@ ff_cold          10.0           1191 uV       39.5 ps          0.640 V          
 The figures are from ``signoff sim signoff/luano.toml jitter --corner CORNER`` at each corner
 at commit c8f29ba, with all six cells extracted. CI does not run this bench, because no row
 judges it. The last column scales the 0.3 V figure by the steady amplitude that
-``signoff sim signoff/luano.toml df --corner CORNER`` gives at the same commit. The drawn
-squarer's wiring sets the first stage's gain. Its extraction puts about 12 fF on the first
-stage's output, 2.3 fF of it to the second stage's output, and the same bench at tt with the
-squarer's schematic in place of its extraction gives a gain of 20.9 and 23.1 ps at 0.3 V.
+``signoff sim signoff/luano.toml df --corner CORNER`` gives at the same commit.
 
 Drive trim and test mode
 ------------------------
